@@ -1,0 +1,30 @@
+* tagref line regulation
+
+.include ../spice/tagref_startup.spice
+.include ../spice/tagref_core.spice
+.include ../spice/tagref_trim.spice
+.include ../spice/tagref_filter.spice
+.include ../spice/tagref.spice
+
+* Supply through the rectifier's output impedance
+Vsup sup 0 {vdd}
+Rsup sup vdd 10
+
+* Macro at the centre code, trim pins undriven
+Xdut vdd 0 vref ibias trim4 trim3 trim2 trim1 trim0 tagref
+
+* Next stage: 0.5 pF of gate on VREF, a diode-connected input on IBIAS
+Cload vref 0 0.5p
+Vib ibias ib 0
+XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+save v(vref) i(vib)
+dc vsup 1.6 3.0 0.02
+let range = vecmax(v(vref)) - vecmin(v(vref))
+let reg = range/1.4*1000
+let core_na = vecmin(i(vib))*1e9
+echo "reg_mv_per_v = $&reg"
+echo "core_na = $&core_na"
+.endc
+.end

@@ -1,0 +1,31 @@
+* tagref supply rejection
+
+.include ../spice/tagref_startup.spice
+.include ../spice/tagref_core.spice
+.include ../spice/tagref_trim.spice
+.include ../spice/tagref_filter.spice
+.include ../spice/tagref.spice
+
+* Supply ripple through the rectifier's output impedance
+Vsup sup 0 dc {vdd} ac 1
+Rsup sup vdd 10
+
+* Macro at the centre code, trim pins undriven
+Xdut vdd 0 vref ibias trim4 trim3 trim2 trim1 trim0 tagref
+
+* Next stage: 0.5 pF of gate on VREF, a diode-connected input on IBIAS
+Cload vref 0 0.5p
+Vib ibias ib 0
+XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+save v(vref) i(vib)
+op
+let core_na = i(vib)*1e9
+echo "core_na = $&core_na"
+ac dec 20 1k 100meg
+meas ac gain_1m find vdb(vref) at=1meg
+let psrr = -gain_1m
+echo "psrr_db = $&psrr"
+.endc
+.end

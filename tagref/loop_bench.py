@@ -1,0 +1,146 @@
+# Core loop gain bench
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tagref.measure import MeasureError, loop_gain_db, parse_figures
+
+CORE = "tagref_core"
+GATE_LINE = "NG"
+PROBE_NODE = "NG_LOOP"
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def probe_core(netlist):
+    lines = netlist.splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{CORE}\b", line, re.I)), None)
+    if start is None:
+        raise NetlistError(f"no subcircuit {CORE} in the netlist")
+    end = next((index for index in range(start, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise NetlistError(f"subcircuit {CORE} has no .ends")
+
+    # Add the probe node as a port
+    header = lines[start].split()
+    ports = header[2:]
+    if GATE_LINE not in ports:
+        raise NetlistError(f"{CORE} has no port {GATE_LINE}")
+    body = [f".subckt {CORE}_probed {' '.join(ports)} {PROBE_NODE}"]
+
+    # Move the gates on the gate line over to the probe node, except the diode's own,
+    # so that the diode loops stay closed and only the core's loop is opened
+    moved = 0
+    for line in lines[start + 1:end]:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX" and len(tokens) > 5 and re.match(r"sg13_(lv|hv)_[np]mos$", tokens[5]):
+            if tokens[2] == GATE_LINE and tokens[1] != GATE_LINE:
+                tokens[2] = PROBE_NODE
+                moved += 1
+                line = " ".join(tokens)
+        body.append(line)
+    if moved == 0:
+        raise NetlistError(f"no MOS gate of {CORE} is on {GATE_LINE}")
+    body.append(f".ends {CORE}_probed")
+    return "\n".join(body) + "\n", moved
+
+
+def read_wrdata(path, names):
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != 1 + 2 * len(names):
+        raise MeasureError(f"{path} has {data.shape[1]} columns, expected {1 + 2 * len(names)}")
+    freq = data[:, 0]
+    return freq, {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
+
+
+DECK = """* tagref core loop gain, Tian probe on the NMOS gate line
+.include {header}
+.include {netlist}
+{probed}
+Vsup sup 0 {{vdd}}
+Rsup sup vdd 10
+
+* Leaves as in the top level, with the probe between the gate line and its gates
+Xstartup vdd 0 pg ng tagref_startup
+Xcore vdd 0 vref ibias pg ng t0 t1 t2 t3 t4 t5 ngx tagref_core_probed
+Xtrim vdd 0 pg trim4 trim3 trim2 trim1 trim0 t0 t1 t2 t3 t4 t5 tagref_trim
+Xfilter vref 0 tagref_filter
+Vloop ngx ng dc 0 ac 0
+Iloop 0 ngx dc 0 ac 0
+
+* Next stage
+Cload vref 0 0.5p
+Vib ibias ib 0
+XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let core_na = i(vib)*1e9
+echo "core_na = $&core_na"
+alter vloop acmag=1
+ac dec 20 1 1g
+wrdata {first} v(ngx) i(vloop)
+alter vloop acmag=0
+alter iloop acmag=1
+ac dec 20 1 1g
+wrdata {second} v(ngx) i(vloop)
+.endc
+.end
+"""
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"loop: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+
+    # Write the probed copy of the core
+    print("loop: probing the core's NMOS gate line", file=sys.stderr)
+    try:
+        probed, moved = probe_core(Path(netlist).read_text())
+    except (OSError, NetlistError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print(f"loop: {moved} gates moved to the probe", file=sys.stderr)
+    deck = folder / "loop.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, probed=probed, first="loop_voltage.txt", second="loop_current.txt"))
+
+    # Run both probe tests in one session
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    (folder / "loop.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in run.stdout.lower():
+        print("loop: ngspice failed, see loop.log", file=sys.stderr)
+        return 1
+
+    # Combine the two tests
+    try:
+        core_na = parse_figures(run.stdout, "core_na")["core_na"]
+        freq, first = read_wrdata(folder / "loop_voltage.txt", ["v", "i"])
+        freq2, second = read_wrdata(folder / "loop_current.txt", ["v", "i"])
+        if len(freq) != len(freq2) or not np.allclose(freq, freq2):
+            raise MeasureError("the two probe tests have different frequencies")
+        gain_db, peak_hz = loop_gain_db(freq, first["v"], first["i"], second["v"], second["i"])
+    except (OSError, ValueError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_db = {gain_db:.4f}")
+    print(f"peak_hz = {peak_hz:.6g}")
+    print(f"core_na = {core_na:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
