@@ -24,7 +24,11 @@ dc vsup 1.6 3.0 0.02
 let range = vecmax(v(vref)) - vecmin(v(vref))
 let reg = range/1.4*1000
 let core_na = vecmin(i(vib))*1e9
-echo "reg_mv_per_v = $&reg"
 echo "core_na = $&core_na"
+
+* Print no figure for a core that is not running
+if core_na > 20
+  echo "reg_mv_per_v = $&reg"
+end
 .endc
 .end

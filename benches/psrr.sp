@@ -26,6 +26,10 @@ echo "core_na = $&core_na"
 ac dec 20 1k 100meg
 meas ac gain_1m find vdb(vref) at=1meg
 let psrr = -gain_1m
-echo "psrr_db = $&psrr"
+
+* Print no figure for a core that is not running
+if op1.core_na > 20
+  echo "psrr_db = $&psrr"
+end
 .endc
 .end

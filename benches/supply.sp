@@ -31,7 +31,11 @@ meas tran idd avg i(vsup) from=400u to=500u
 meas tran core_a find i(vib) at=500u
 let idd_ua = -idd*1e6
 let core_na = core_a*1e9
-echo "idd_ua = $&idd_ua"
 echo "core_na = $&core_na"
+
+* Print no figure for a core that is not running
+if core_na > 20
+  echo "idd_ua = $&idd_ua"
+end
 .endc
 .end

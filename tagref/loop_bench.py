@@ -13,6 +13,7 @@ from tagref.measure import MeasureError, loop_gain_db, parse_figures
 CORE = "tagref_core"
 GATE_LINE = "NG"
 PROBE_NODE = "NG_LOOP"
+RUNNING_NA = 20
 
 
 class NetlistError(ValueError):
@@ -135,6 +136,10 @@ def main():
         gain_db, peak_hz = loop_gain_db(freq, first["v"], first["i"], second["v"], second["i"])
     except (OSError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
+        return 1
+    # Refuse a figure from a core that is not running
+    if core_na < RUNNING_NA:
+        print(f"loop: the core carries {core_na:.3g} nA, so it is not running", file=sys.stderr)
         return 1
     print(f"gain_db = {gain_db:.4f}")
     print(f"peak_hz = {peak_hz:.6g}")

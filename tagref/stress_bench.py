@@ -12,6 +12,7 @@ TOP = "tagref"
 TOP_FILE = Path("spice/tagref.spice")
 LV_MODEL = re.compile(r"sg13_lv_[np]mos$")
 MOS_TERMINALS = 4
+RUNNING_NA = 20
 
 
 class NetlistError(ValueError):
@@ -166,6 +167,9 @@ def main():
         figures = parse_figures(run.stdout, ["lv_max_v", "core_na"])
     except MeasureError as error:
         print(f"stress: {error}", file=sys.stderr)
+        return 1
+    if figures["core_na"] < RUNNING_NA:
+        print(f"stress: the core carries {figures['core_na']:.3g} nA at the end, so it is not running", file=sys.stderr)
         return 1
     print(f"lv_max_v = {figures['lv_max_v']:.4f}")
     print(f"core_na = {figures['core_na']:.4f}")

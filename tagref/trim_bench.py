@@ -1,5 +1,6 @@
 # Trim search bench
 
+import math
 import os
 import re
 import subprocess
@@ -19,7 +20,7 @@ NOMINAL = 0.600
 
 # Treat the same lines as fatal that void a sign-off run
 NGSPICE_ERROR = re.compile(
-    r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|no such (command|vector)|"
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|no such (command|vector)|"
     r"is not a valid .* line|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit"
 )
 
@@ -105,18 +106,22 @@ def sweep_control(code, data):
 
 
 def run_ngspice(folder, name, deck):
-    path, log = folder / f"{name}.sp", folder / f"{name}.log"
+    path, log, notes = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err"
     path.write_text(deck)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+
+    # Keep ngspice's notes apart, since they can land inside a printed line
+    with open(log, "w") as stream, open(notes, "w") as other:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream, stderr=other)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} in {log}")
-    if match := NGSPICE_ERROR.search(text):
-        line = text[text.rfind("\n", 0, match.start()) + 1 : text.find("\n", match.end())]
-        raise BenchError(f"ngspice failed in {log}: {line.strip()}")
-    if "Transient op" in text:
-        report(f"an operating point in {log} needed the transient fallback, so check its core current")
+        raise BenchError(f"ngspice exited with {done.returncode}, see {notes}")
+    for source in (notes, log):
+        found = source.read_text(errors="replace")
+        for line in found.splitlines():
+            if NGSPICE_ERROR.search(line):
+                raise BenchError(f"ngspice failed in {source}: {line.strip()}")
+        if "Transient op" in found:
+            report(f"an operating point in {source} needed the transient fallback, so check its core current")
     return text
 
 
@@ -132,6 +137,8 @@ def parse_sweep(text, supplies=SUPPLIES, temperatures=TEMPERATURES):
             raise MeasureError(f"sweep line {number} is not numeric: {line.strip()!r}") from None
         if len(values) != 2:
             raise MeasureError(f"sweep line {number} has {len(values)} columns, not 2")
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"sweep line {number} holds a value that is not finite: {line.strip()!r}")
         rows.append(values)
 
     # Check the order: every supply at each temperature in turn
