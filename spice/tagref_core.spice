@@ -65,17 +65,17 @@ XRS1 VREF rs VSS rhigh w=1u l=2800u
 XRS2 rs T5 VSS rppd w=0.5u l=20u
 
 * Trim ladder
-* the core's own mix, unit 39.5k for a 3.94 mV step, segments of 16, 8, 4, 2 and 1 from the top
-XRL16a T5 l16 VSS rhigh w=1u l=22.2u
-XRL16b l16 T4 VSS rppd w=0.5u l=1168u
-XRL8a T4 l8 VSS rhigh w=1u l=11.04u
-XRL8b l8 T3 VSS rppd w=0.5u l=584u
-XRL4a T3 l4 VSS rhigh w=1u l=5.46u
-XRL4b l4 T2 VSS rppd w=0.5u l=292u
-XRL2a T2 l2 VSS rhigh w=1u l=2.67u
-XRL2b l2 T1 VSS rppd w=0.5u l=145.8u
-XRL1a T1 l1 VSS rhigh w=1u l=1.28u
-XRL1b l1 T0 VSS rppd w=0.5u l=72.8u
+* the core's own mix, unit 40.5k for a 3.94 mV step at the 97 nA that the core carries at 27 C, segments of 16, 8, 4, 2 and 1 from the top
+XRL16a T5 l16 VSS rhigh w=1u l=22.76u
+XRL16b l16 T4 VSS rppd w=0.5u l=1197u
+XRL8a T4 l8 VSS rhigh w=1u l=11.32u
+XRL8b l8 T3 VSS rppd w=0.5u l=598.6u
+XRL4a T3 l4 VSS rhigh w=1u l=5.6u
+XRL4b l4 T2 VSS rppd w=0.5u l=299.3u
+XRL2a T2 l2 VSS rhigh w=1u l=2.74u
+XRL2b l2 T1 VSS rppd w=0.5u l=149.4u
+XRL1a T1 l1 VSS rhigh w=1u l=1.31u
+XRL1b l1 T0 VSS rppd w=0.5u l=74.6u
 
 * Summing diode
 * long L to narrow the threshold spread, W/L 0.6 for VGS about 0.12 V at 100 nA

@@ -1,0 +1,69 @@
+* tagref restart after a rail collapse and a dip
+
+.include ../spice/tagref_startup.spice
+.include ../spice/tagref_core.spice
+.include ../spice/tagref_trim.spice
+.include ../spice/tagref_filter.spice
+
+* supply collapses to 0 V, then dips to 0.9 V
+Vsupply supply 0 pwl(0 0 10u {vdd} 300u {vdd} 310u 0 330u 0 340u {vdd} 640u {vdd} 650u 0.9 670u 0.9 680u {vdd})
+Rsupply supply VDD 10
+
+* start-up fed through its own sources
+Vstartup_dd VDD startup_dd 0
+Vstartup_ss startup_ss 0 0
+
+* leaves as in the top level
+Xstartup startup_dd startup_ss PG NG tagref_startup
+Xcore VDD 0 VREF IBIAS PG NG T0 T1 T2 T3 T4 T5 tagref_core
+Xtrim VDD 0 PG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T0 T1 T2 T3 T4 T5 tagref_trim
+Xfilter VREF 0 tagref_filter
+
+* loads of the next stage
+Cload VREF 0 0.5p
+Vibias IBIAS ibias_load 0
+XMload ibias_load ibias_load 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* trim pins left open
+Rtrim4 TRIM4 0 1meg
+Rtrim3 TRIM3 0 1meg
+Rtrim2 TRIM2 0 1meg
+Rtrim1 TRIM1 0 1meg
+Rtrim0 TRIM0 0 1meg
+
+.control
+save VREF i(Vibias)
+tran 0.02u 980u 0 0.1u uic
+
+* settled values before the dip and at the end
+meas tran vf_zero find VREF at=639u
+let vf_dip = VREF[length(VREF) - 1]
+
+* last exit from the 1% band after each return, other times masked
+let inside_zero = (time gt 340e-6)*(time lt 639e-6)
+let err_zero = (abs(VREF - vf_zero) - 0.01*vf_zero)*inside_zero + (time le 340e-6) - (time ge 639e-6)
+meas tran t_zero when err_zero=0 cross=last
+let err_dip = (abs(VREF - vf_dip) - 0.01*vf_dip)*(time gt 680e-6) + (time le 680e-6)
+meas tran t_dip when err_dip=0 cross=last
+let core = i(Vibias)[length(VREF) - 1]
+
+* figures only from a running core
+if (vf_zero gt 0.54) and (vf_zero lt 0.66)
+  let settle_zero_us = (t_zero - 340e-6)*1e6
+  if settle_zero_us lt 0
+    let settle_zero_us = 0
+  end
+  echo "settle_zero_us = $&settle_zero_us"
+end
+if (vf_dip gt 0.54) and (vf_dip lt 0.66)
+  let settle_dip_us = (t_dip - 680e-6)*1e6
+  if settle_dip_us lt 0
+    let settle_dip_us = 0
+  end
+  echo "settle_dip_us = $&settle_dip_us"
+end
+let core_na = core*1e9
+echo "core_na = $&core_na"
+.endc
+
+.end
