@@ -119,7 +119,7 @@ Vib ibias ib 0
 XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-tran 0.5u 2300u uic
+tran 0.1u 2300u 0 0.1u uic
 let worst = 0
 {expressions}
 echo "lv_max_v = $&worst"
