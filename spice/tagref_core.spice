@@ -59,9 +59,9 @@ XMNQ vcp vcn q VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMLQ q NG VSS VSS sg13_lv_nmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * Summing resistor
-* R_S fixed part is 3.97M rhigh and 10k rppd, nearly all rhigh, so that R_S/R_C falls
+* R_S fixed part is 4.02M rhigh and 10k rppd, nearly all rhigh, so that R_S/R_C falls
 * by 2 300 ppm/K and nulls the first-order TC near 35 C; its length sets VREF = 0.600 V at the centre code
-XRS1 VREF rs VSS rhigh w=1u l=2800u
+XRS1 VREF rs VSS rhigh w=1u l=2836u
 XRS2 rs T5 VSS rppd w=0.5u l=20u
 
 * Trim ladder

@@ -28,4 +28,10 @@ XCY Y VDD cap_cmim w=7u l=7u $ Y follows VDD
 XCW W VDD cap_cmim w=7u l=7u $ W follows VDD
 XCWB WB VSS cap_cmim w=7u l=7u $ WB starts low
 
+* estimated wire loads
+XLX X VSS cparasitic c=2f $ short local wire
+XLY Y VSS cparasitic c=2f $ short local wire
+XLW W VSS cparasitic c=2f $ short local wire
+XLWB WB VSS cparasitic c=2f $ short local wire
+
 .ends tagref_startup

@@ -45,14 +45,13 @@ def circuit(header, netlist):
         f'.include "{TOP_LEVEL}"',
         "",
         "Vvdd vdd 0 {vdd}",
-        "Vhigh high 0 {vdig}",
     ]
 
-    # Drive each pin to vdig or 0 through a digital output's impedance
+    # Drive each pin to vdig or 0 through a digital output's impedance. Plain sources are set
+    # with alter, because B sources on the pins upset ngspice's source stepping.
     for pin in PINS:
         lines += [
-            f"Vset_{pin} set_{pin} 0 0",
-            f"Bdrive_{pin} drive_{pin} 0 v = v(high)*v(set_{pin})",
+            f"Vdrive_{pin} drive_{pin} 0 0",
             f"Rdrive_{pin} drive_{pin} {pin} 1k",
         ]
 
@@ -66,15 +65,15 @@ def circuit(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def set_code(code):
-    return [f"alter vset_{pin} dc = {level}" for pin, level in zip(PINS, code_to_pins(code))]
+def set_code(code, vdig):
+    return [f"alter vdrive_{pin} dc = {level * vdig:.6g}" for pin, level in zip(PINS, code_to_pins(code))]
 
 
-def search_control():
+def search_control(vdig):
     lines = [".control", "set num_threads=1", f"alter vvdd dc = {TRIM_VDD}"]
     for code in CODES:
         name = code_name(code)
-        lines += set_code(code)
+        lines += set_code(code, vdig)
         lines += [
             f"dc temp {TRIM_TEMP} {TRIM_TEMP} 1",
             f"let vref_code_{name} = vecmax(v(vref))",
@@ -84,10 +83,10 @@ def search_control():
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def sweep_control(code, data):
+def sweep_control(code, data, vdig):
     low, high = SUPPLIES[0], SUPPLIES[-1]
     step = SUPPLIES[1] - SUPPLIES[0]
-    lines = [".control", "set num_threads=1", *set_code(code)]
+    lines = [".control", "set num_threads=1", *set_code(code, vdig)]
 
     # Repeat the trim point, then sweep the supply inside the temperature
     lines += [
@@ -167,15 +166,19 @@ def main():
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         folder = Path(os.environ["SIGNOFF_DIR"])
+        vdig = float(os.environ["SIGNOFF_VDIG"])
     except KeyError as missing:
         report(f"{missing.args[0]} is not set; run this bench through signoff")
+        return 2
+    except ValueError:
+        report(f"SIGNOFF_VDIG {os.environ['SIGNOFF_VDIG']!r} is not a number")
         return 2
     netlist_text = circuit(header, netlist)
 
     try:
         # Measure every code at the trim point
         report(f"measuring {len(CODES)} codes at {TRIM_TEMP} C and {TRIM_VDD} V")
-        text = run_ngspice(folder, "search", netlist_text + search_control())
+        text = run_ngspice(folder, "search", netlist_text + search_control(vdig))
         ladder = parse_measurements(text)
         code = select_code(ladder)
         name = code_name(code)
@@ -189,7 +192,7 @@ def main():
         report(f"sweeping code {code} over {TEMPERATURES[0]} to {TEMPERATURES[-1]} C at {', '.join(map(str, SUPPLIES))} V")
         data = folder / "sweep.txt"
         data.unlink(missing_ok=True)
-        text = run_ngspice(folder, "sweep", netlist_text + sweep_control(code, data.name))
+        text = run_ngspice(folder, "sweep", netlist_text + sweep_control(code, data.name, vdig))
         repeat = parse_figures(text, ["vref_trimmed", "core_na", "core_low_na"])
         report(f"core current down to {repeat['core_low_na']:.1f} nA over the sweep")
 

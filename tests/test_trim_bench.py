@@ -92,18 +92,18 @@ def test_code_names_read_back():
 
 
 def test_search_sets_every_code():
-    control = search_control()
+    control = search_control(1.2)
     assert control.count("dc temp 27 27 1") == 32
     block = control.split("let vref_code_m5 ")[0].rsplit("dc temp", 1)[0]
-    levels = [int(line.split()[-1]) for line in block.splitlines()[-5:]]
-    assert tuple(levels) == code_to_pins(-5)
+    levels = [float(line.split()[-1]) for line in block.splitlines()[-5:]]
+    assert tuple(levels) == tuple(1.2 * pin for pin in code_to_pins(-5))
 
 
 def test_sweep_nests_supply_in_temperature():
-    control = sweep_control(3, "sweep.txt")
+    control = sweep_control(3, "sweep.txt", 1.08)
     assert "dc vvdd 1.6 3.0 0.7 temp 0 70 5" in control
-    assert "alter vset_trim0 dc = 1" in control
-    assert "alter vset_trim4 dc = 0" in control
+    assert "alter vdrive_trim0 dc = 1.08" in control
+    assert "alter vdrive_trim4 dc = 0" in control
 
 
 # Failed simulations
