@@ -1,14 +1,12 @@
 # Core loop gain bench
 
-import os
 import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from tagref.measure import MeasureError, loop_gain_db, parse_figures
+from tagref.session import BenchError, report, run_ngspice, signoff_environment
 
 CORE = "tagref_core"
 GATE_LINE = "NG"
@@ -101,45 +99,31 @@ wrdata {second} v(ngx) i(vloop)
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"loop: {error.args[0]} is not set", file=sys.stderr)
-        return 2
+        header, netlist, folder = signoff_environment()
 
-    # Write the probed copy of the core
-    print("loop: probing the core's NMOS gate line", file=sys.stderr)
-    try:
-        probed, moved = probe_core(Path(netlist).read_text())
-    except (OSError, NetlistError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    print(f"loop: {moved} gates moved to the probe", file=sys.stderr)
-    deck = folder / "loop.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, probed=probed, first="loop_voltage.txt", second="loop_current.txt"))
+        # Write the probed copy of the core
+        report("loop", "probing the core's NMOS gate line")
+        probed, moved = probe_core(netlist.read_text())
+        report("loop", f"{moved} gates moved to the probe")
+        deck = DECK.format(header=header, netlist=netlist, probed=probed, first="loop_voltage.txt", second="loop_current.txt")
 
-    # Run both probe tests in one session
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in run.stdout.lower():
-        print("loop: ngspice failed, see loop.log", file=sys.stderr)
-        return 1
+        # Run both probe tests in one session
+        text = run_ngspice(folder, "loop", deck, "loop")
 
-    # Combine the two tests
-    try:
-        core_na = parse_figures(run.stdout, "core_na")["core_na"]
+        # Combine the two tests
+        core_na = parse_figures(text, "core_na")["core_na"]
         freq, first = read_wrdata(folder / "loop_voltage.txt", ["v", "i"])
         freq2, second = read_wrdata(folder / "loop_current.txt", ["v", "i"])
         if len(freq) != len(freq2) or not np.allclose(freq, freq2):
             raise MeasureError("the two probe tests have different frequencies")
         gain_db, peak_hz = loop_gain_db(freq, first["v"], first["i"], second["v"], second["i"])
-    except (OSError, ValueError) as error:
-        print(f"loop: {error}", file=sys.stderr)
+    except (OSError, ValueError, BenchError) as error:
+        report("loop", f"failed: {error}")
         return 1
+
     # Refuse a figure from a core that is not running
     if core_na < RUNNING_NA:
-        print(f"loop: the core carries {core_na:.3g} nA, so it is not running", file=sys.stderr)
+        report("loop", f"the core carries {core_na:.3g} nA, so it is not running")
         return 1
     print(f"gain_db = {gain_db:.4f}")
     print(f"peak_hz = {peak_hz:.6g}")

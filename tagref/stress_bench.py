@@ -1,12 +1,11 @@
 # Low-voltage device stress bench
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from tagref.measure import MeasureError, parse_figures
+from tagref.session import BenchError, report, run_ngspice, signoff_environment
 
 TOP = "tagref"
 TOP_FILE = Path("spice/tagref.spice")
@@ -133,43 +132,28 @@ echo "core_na = $&core_na"
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"stress: {error.args[0]} is not set", file=sys.stderr)
-        return 2
+        header, netlist, folder = signoff_environment()
 
-    # Find every lv device under the top level
-    try:
-        text = Path(netlist).read_text() + "\n" + TOP_FILE.read_text()
-        subcircuits = read_subcircuits(text)
+        # Find every lv device under the top level
+        subcircuits = read_subcircuits(netlist.read_text() + "\n" + TOP_FILE.read_text())
         if TOP not in subcircuits:
             raise NetlistError(f"no subcircuit {TOP}")
-        devices = lv_devices(subcircuits, TOP, "xdut.", {port: port.lower() for port in subcircuits[TOP]["ports"]} | {"VSS": "0"})
-    except (OSError, NetlistError) as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
-    if not devices:
-        print("stress: no lv device found", file=sys.stderr)
-        return 1
-    print(f"stress: watching {len(devices)} lv devices", file=sys.stderr)
+        nets = {port: port.lower() for port in subcircuits[TOP]["ports"]} | {"VSS": "0"}
+        devices = lv_devices(subcircuits, TOP, "xdut.", nets)
+        if not devices:
+            raise NetlistError("no lv device found")
+        report("stress", f"watching {len(devices)} lv devices")
 
-    # Run the supply and trim sequence
-    deck = folder / "stress.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, top=TOP_FILE.resolve(), cell=TOP, expressions="\n".join(stress_expressions(devices))))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "stress.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M):
-        print("stress: ngspice failed, see stress.log", file=sys.stderr)
+        # Run the supply and trim sequence
+        deck = DECK.format(header=header, netlist=netlist, top=TOP_FILE.resolve(), cell=TOP, expressions="\n".join(stress_expressions(devices)))
+        figures = parse_figures(run_ngspice(folder, "stress", deck, "stress"), ["lv_max_v", "core_na"])
+    except (OSError, NetlistError, MeasureError, BenchError) as error:
+        report("stress", f"failed: {error}")
         return 1
-    try:
-        figures = parse_figures(run.stdout, ["lv_max_v", "core_na"])
-    except MeasureError as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
+
+    # Refuse a figure from a core that is not running
     if figures["core_na"] < RUNNING_NA:
-        print(f"stress: the core carries {figures['core_na']:.3g} nA at the end, so it is not running", file=sys.stderr)
+        report("stress", f"the core carries {figures['core_na']:.3g} nA at the end, so it is not running")
         return 1
     print(f"lv_max_v = {figures['lv_max_v']:.4f}")
     print(f"core_na = {figures['core_na']:.4f}")

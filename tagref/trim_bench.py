@@ -2,12 +2,11 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from tagref.measure import MeasureError, box_tc_ppm, largest_step_mv, parse_figures, span_mv
+from tagref.session import BenchError, report as session_report, run_ngspice as run_session
 from tagref.trim import CODES, TrimError, code_to_pins, parse_measurements, select_code
 
 TOP_LEVEL = Path(__file__).resolve().parents[1] / "spice" / "tagref.spice"
@@ -18,19 +17,9 @@ SUPPLIES = (1.6, 2.3, 3.0)
 TEMPERATURES = tuple(range(0, 71, 5))
 NOMINAL = 0.600
 
-# Treat the same lines as fatal that void a sign-off run
-NGSPICE_ERROR = re.compile(
-    r"^\s*((Error|ERROR|Fatal|FATAL)\b|error:)|simulation\(s\) aborted|Timestep too small|no such (command|vector)|"
-    r"is not a valid .* line|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit"
-)
-
-
-class BenchError(RuntimeError):
-    pass
-
 
 def report(message):
-    print(f"trim: {message}", file=sys.stderr, flush=True)
+    session_report("trim", message)
 
 
 def code_name(code):
@@ -105,23 +94,7 @@ def sweep_control(code, data, vdig):
 
 
 def run_ngspice(folder, name, deck):
-    path, log, notes = folder / f"{name}.sp", folder / f"{name}.log", folder / f"{name}.err"
-    path.write_text(deck)
-
-    # Keep ngspice's notes apart, since they can land inside a printed line
-    with open(log, "w") as stream, open(notes, "w") as other:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdin=subprocess.DEVNULL, stdout=stream, stderr=other)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {notes}")
-    for source in (notes, log):
-        found = source.read_text(errors="replace")
-        for line in found.splitlines():
-            if NGSPICE_ERROR.search(line):
-                raise BenchError(f"ngspice failed in {source}: {line.strip()}")
-        if "Transient op" in found:
-            report(f"an operating point in {source} needed the transient fallback, so check its core current")
-    return text
+    return run_session(folder, name, deck, "trim")
 
 
 def parse_sweep(text, supplies=SUPPLIES, temperatures=TEMPERATURES):

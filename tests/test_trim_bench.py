@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from tagref import trim_bench
+from tagref import session, trim_bench
 from tagref.measure import MeasureError
 from tagref.trim import CODES, code_to_pins, parse_measurements
 from tagref.trim_bench import BenchError, code_name, parse_sweep, search_control, sweep_control, sweep_figures
@@ -122,13 +122,13 @@ def fake_ngspice(returncode, text, notes=""):
     (0, "doAnalyses: TRAN:  Timestep too small; trouble with node\n", ""),
 ])
 def test_failed_ngspice_raises(tmp_path, monkeypatch, returncode, text, notes):
-    monkeypatch.setattr(trim_bench.subprocess, "run", fake_ngspice(returncode, text, notes))
+    monkeypatch.setattr(session.subprocess, "run", fake_ngspice(returncode, text, notes))
     with pytest.raises(BenchError):
         trim_bench.run_ngspice(tmp_path, "search", "* deck\n")
 
 
 def test_clean_ngspice_passes(tmp_path, monkeypatch):
-    monkeypatch.setattr(trim_bench.subprocess, "run", fake_ngspice(0, "vref_code_0 = 0.6\n", "Note: Starting dynamic gmin stepping\n"))
+    monkeypatch.setattr(session.subprocess, "run", fake_ngspice(0, "vref_code_0 = 0.6\n", "Note: Starting dynamic gmin stepping\n"))
     assert trim_bench.run_ngspice(tmp_path, "search", "* deck\n") == "vref_code_0 = 0.6\n"
 
 
