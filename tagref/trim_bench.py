@@ -17,6 +17,10 @@ SUPPLIES = (1.6, 2.3, 3.0)
 TEMPERATURES = tuple(range(0, 71, 5))
 NOMINAL = 0.600
 
+# A failed operating point falls back to a transient. Run that transient for 1 ms in small steps,
+# so that the start-up and the filter settle, instead of ngspice's 10 us that leaves them moving.
+FALLBACK = "optran 1 1 1 0.1u 1m 0"
+
 
 def report(message):
     session_report("trim", message)
@@ -59,7 +63,7 @@ def set_code(code, vdig):
 
 
 def search_control(vdig):
-    lines = [".control", "set num_threads=1", f"alter vvdd dc = {TRIM_VDD}"]
+    lines = [".control", "set num_threads=1", FALLBACK, f"alter vvdd dc = {TRIM_VDD}"]
     for code in CODES:
         name = code_name(code)
         lines += set_code(code, vdig)
@@ -75,7 +79,7 @@ def search_control(vdig):
 def sweep_control(code, data, vdig):
     low, high = SUPPLIES[0], SUPPLIES[-1]
     step = SUPPLIES[1] - SUPPLIES[0]
-    lines = [".control", "set num_threads=1", *set_code(code, vdig)]
+    lines = [".control", "set num_threads=1", FALLBACK, *set_code(code, vdig)]
 
     # Repeat the trim point, then sweep the supply inside the temperature
     lines += [

@@ -107,16 +107,25 @@ bench now reads figures from stdout alone.
 
 ### Operating points from ngspice's transient fallback
 
-Whole-macro operating points often fail Newton, gmin and source stepping, and ngspice then takes
+Whole-macro operating points often failed Newton, gmin and source stepping, and ngspice then took
 a 10 µs transient as the operating point. With the start-up and the 2 pF filter that transient
-ends far from steady state: one bias sample at slow started its temperature sweep at 14 nA, and a
-trim sweep at tt started at VREF = 0.94 V with the core at its right current. Three changes
-mend it. The DC iteration limit is 1000 (itl1), which alone cleared the bias sample. The trim
-bench drives its pins from plain sources set with alter, because the B sources that it used
-first jump while ngspice steps the sources, and that was what failed the trim sessions. The
-transient fallback now runs for 1 ms with 1 µs steps (optran in the sign-off's spice init), so
-the rare operating point that still needs it (3 of 30 trim samples at fast) is settled. A
-fallback point differs from a Newton point by about 0.2 mV, and the trim bench reports each one.
+ends far from steady state: bias samples at slow started their temperature sweep at 6 to 14 nA,
+and a trim sweep at tt started at VREF = 0.94 V with the core at its right current. Splitting
+the macro showed two causes. The B sources that first drove the trim pins jump while ngspice steps
+the sources, and the cap_cmim devices, whose 55 mΩ series resistor sits beside conductances of a
+few pS, leave the matrix badly conditioned (removing the filter or the start-up capacitors alone
+let gmin stepping converge). The mends are:
+
+- the trim bench drives its pins from plain sources set with alter;
+- every run has itl1 = 1000 and rshunt = 1e13, that is 0.1 pA/V from every node to ground, which
+  moves VREF by about 0.01 mV at slow against a run that converged without it;
+- the trim bench lets a fallback transient run for 1 ms in 0.1 µs steps, so that a fallback point
+  is settled, and reports each one.
+
+With these, the bias rows at all three corners with 30 samples each and the trim bench at fast
+with 30 samples converged with no fallback (runs of `signoff sim signoff/tagref.toml bias` and
+`trim`). A run of 1 ms fallback transients for every bench, tried first, stopped three benches
+with 'timestep too small' at slow and was dropped.
 
 ### Start-up wire loads named twice
 
@@ -139,3 +148,19 @@ so the push is a 0.3/40 PMOS.
 
 The restart and stress benches stopped with 'timestep too small' near 1.1 to 1.25 V on the
 return ramp of the rail with a 0.5 or 1 µs largest step. Both now run with a 0.1 µs largest step.
+
+## Crossing runs
+
+The shortest benches were run once outside CI at supply crossings that the corners leave out, with
+`signoff sim signoff/tagref.toml BENCH --corner C --at vdd=V`:
+
+| Bench | Crossing | Result |
+|---|---|---|
+| function | fast (ff, bcs, 70 C) at 1.6 V | VREF 0.520 V, core 127.6 nA, the same spread as at 3.0 V |
+| startup_fast | fast at 1.6 V | the 1 % band is left for the last time 12 µs after the ramp, start-up current 0.86 nA |
+| startup_fast | slow (ss, wcs, 0 C) at 3.0 V | last exit 41 µs after the ramp, start-up current 0.63 nA |
+| stress | slow at 3.0 V | 0.585 V across the worst lv device |
+
+The start-up benches print no figure there, because VREF lies outside the function window as at
+the corners. The crossing of passives against transistors (for example ss devices with bcs
+resistors) needs corners that the configuration does not define and was not run.
