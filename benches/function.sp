@@ -20,7 +20,7 @@ XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 save v(vref) i(vib)
-tran 0.2u 400u uic
+tran 0.1u 400u 0 0.1u uic
 meas tran vref_v find v(vref) at=400u
 meas tran core_a find i(vib) at=400u
 let core_na = core_a*1e9

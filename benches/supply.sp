@@ -26,7 +26,7 @@ XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 save i(vsup) i(vib) v(vref)
-tran 0.2u 500u uic
+tran 0.1u 500u 0 0.1u uic
 meas tran idd avg i(vsup) from=400u to=500u
 meas tran core_a find i(vib) at=500u
 let idd_ua = -idd*1e6
