@@ -3,6 +3,7 @@
 
 import csv
 import json
+import math
 import re
 import sys
 import tomllib
@@ -12,6 +13,7 @@ from pathlib import Path
 CONFIG = Path("signoff/tagref.toml")
 RUN = Path("build/signoff/tagref")
 README = Path("README.md")
+PENDING = Path("signoff/pending")
 CORNERS = ["tt", "slow", "fast"]
 BEGIN = "<!-- results begin -->"
 END = "<!-- results end -->"
@@ -32,9 +34,24 @@ def limit_text(row):
     return " and ".join(parts)
 
 
+def logged_values(row, corner):
+    # Read a figure that the run printed but did not record, as for a row with a missing corner
+    bench, name = row["figure"].split(".", 1)
+    values = []
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)", re.M)
+    for folder in sorted((RUN / "spec" / bench).glob(f"{corner}*")):
+        if folder.name != corner and not folder.name.startswith(f"{corner}_sample_"):
+            continue
+        for log in ("run.log", "command.log"):
+            path = folder / log
+            if path.exists():
+                values += [float(value) for value in pattern.findall(path.read_text(errors="replace"))]
+    return values
+
+
 def cell_text(values):
     if not values:
-        return "not run"
+        return "no value"
     low, high = min(values), max(values)
     if len(values) == 1 or f"{low:.4g}" == f"{high:.4g}":
         return f"{low:.4g}"
@@ -52,6 +69,7 @@ def main():
             values[record["row"], corner].append(float(record["value"]))
     report = json.loads((RUN / "report.json").read_text())
     status = {item["name"]: item["status"] for item in report["checks"]["spec"]["items"]}
+    pending = {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip()}
 
     # Write one line a row
     lines = [
@@ -64,10 +82,14 @@ def main():
     for row in read_rows():
         name = row["name"]
         corners = row.get("corners", CORNERS)
-        cells = [cell_text(values[name, corner]) if corner in corners else "" for corner in CORNERS]
+        cells = [cell_text(values[name, corner] or logged_values(row, corner)) if corner in corners else "" for corner in CORNERS]
         state = status.get(name, "not run")
+        if f"tagref:spec:{name}" in pending:
+            state = f"{state}, pending"
         if row.get("stretch"):
-            state = f"{state} (stretch, gates nothing)"
+            found = [value for corner in corners for value in values[name, corner]]
+            within = all(row.get("min", -math.inf) <= value <= row.get("max", math.inf) for value in found)
+            state = f"{'met' if found and within else 'missed'} (stretch, gates nothing)"
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | {state} |")
     lines.append(END)
 
