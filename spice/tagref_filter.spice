@@ -2,7 +2,7 @@
 
 .subckt tagref_filter VREF VSS
 
-* 2 pF keeps 1 MHz supply coupling down and settling inside 11 us at slow
-XCF VREF VSS cap_cmim w=36.5u l=36.5u
+* Filter capacitor
+XCF VREF VSS cap_cmim w=36.5u l=36.5u $ 2.0 pF, holds PSRR at 1 MHz and keeps the settling time constant near 10 us
 
 .ends tagref_filter
