@@ -7,7 +7,6 @@ from tagref.measure import (
     loop_gain_db,
     parse_figures,
     peak_gain_db,
-    settle_time,
     span_mv,
     tian_loop_gain,
 )

@@ -116,44 +116,6 @@ def loop_gain_db(freq, v1, i1, v2, i2):
     return peak_gain_db(gain), float(freq[index])
 
 
-def settle_time(time, value, t_start, window=(0.54, 0.66), tolerance=0.01):
-    time = read_real("time", time)
-    value = read_real("value", value)
-    if len(time) != len(value):
-        raise MeasureError(f"time has {len(time)} points, value has {len(value)}")
-    if len(time) < 2:
-        raise MeasureError("settling needs at least 2 samples")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time is not sorted")
-    t_start = read_number("t_start", t_start)
-    if t_start > time[-1]:
-        raise MeasureError(f"t_start {t_start} is after the last sample {time[-1]}")
-    low, high = (read_number("window edge", edge) for edge in window)
-    tolerance = read_number("tolerance", tolerance)
-    if not low < high or tolerance <= 0:
-        raise MeasureError("window must be increasing and tolerance positive")
-
-    # Give no result for a final value outside the window
-    final = value[-1]
-    if not low <= final <= high:
-        return None
-
-    # Find the last sample outside the band
-    band = tolerance * abs(final)
-    outside = np.flatnonzero(np.abs(value - final) > band)
-    if len(outside) == 0:
-        return 0.0
-    index = outside[-1]
-
-    # Interpolate to the band edge on that sample's side
-    edge = final + math.copysign(band, value[index] - final)
-    step = time[index + 1] - time[index]
-    crossing = time[index]
-    if step > 0:
-        crossing += (edge - value[index]) / (value[index + 1] - value[index]) * step
-    return max(0.0, float(crossing - t_start))
-
-
 def parse_figures(text, names):
     if isinstance(names, str):
         names = [names]

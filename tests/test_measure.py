@@ -12,7 +12,6 @@ from tagref.measure import (
     loop_gain_db,
     parse_figures,
     peak_gain_db,
-    settle_time,
     span_mv,
     tian_loop_gain,
 )
@@ -112,37 +111,6 @@ def test_peak_gain_refuses_zero_and_empty():
 def test_tian_length_mismatch_fails():
     with pytest.raises(MeasureError):
         tian_loop_gain([1, 2], [1], [1], [1])
-
-
-# Settling
-
-def settling_wave(final, tau, start=10e-6):
-    time = np.linspace(0, 300e-6, 30001)
-    value = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
-    return time, value
-
-
-def test_settle_time_known_answer():
-    # 1 % of the final value is reached ln(100) time constants after the start
-    time, value = settling_wave(0.6, 20e-6)
-    assert settle_time(time, value, 10e-6) == pytest.approx(20e-6 * math.log(100), rel=1e-3)
-
-
-def test_settle_time_from_above():
-    time, value = settling_wave(0.6, 20e-6)
-    value = 1.2 - value
-    assert settle_time(time, value, 10e-6) == pytest.approx(20e-6 * math.log(100), rel=1e-3)
-
-
-def test_settle_time_gives_nothing_outside_window():
-    time, value = settling_wave(0.05, 5e-6)
-    assert settle_time(time, value, 10e-6) is None
-
-
-@pytest.mark.parametrize("time, value", [([0, 1e-6], [0.6]), ([0, 2e-6, 1e-6], [0.6, 0.6, 0.6]), ([0, 1e-6], [0.6, math.nan])])
-def test_settle_time_bad_input(time, value):
-    with pytest.raises(MeasureError):
-        settle_time(time, value, 0.0)
 
 
 # Figure parsing
