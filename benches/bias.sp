@@ -26,6 +26,7 @@ let low = vecmin(ib)
 let high = vecmax(ib)
 echo "ibias_na = $&low"
 echo "ibias_na = $&high"
-echo "vref_v = $&v(vref)[7]"
+let vref_35 = v(vref)[7]
+echo "vref_35c_v = $&vref_35"
 .endc
 .end

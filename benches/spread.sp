@@ -27,19 +27,19 @@ let box_mv = (vecmax(v(vref)) - vecmin(v(vref)))*1000
 let core_na = i(vib)*1e9
 let vref = v(vref)
 let vgs_0 = vgs[0]
-let vgs_27 = vgs[5]
+let vgs_25 = vgs[5]
 let vgs_70 = vgs[14]
 let vref_0 = vref[0]
-let vref_27 = vref[5]
+let vref_25 = vref[5]
 let vref_70 = vref[14]
-let core_27 = core_na[5]
+let core_25 = core_na[5]
 echo "vgs_ms_0c_v = $&vgs_0"
-echo "vgs_ms_25c_v = $&vgs_27"
+echo "vgs_ms_25c_v = $&vgs_25"
 echo "vgs_ms_70c_v = $&vgs_70"
 echo "vref_0c_v = $&vref_0"
-echo "vref_25c_v = $&vref_27"
+echo "vref_25c_v = $&vref_25"
 echo "vref_70c_v = $&vref_70"
 echo "box_mv = $&box_mv"
-echo "core_25c_na = $&core_27"
+echo "core_25c_na = $&core_25"
 .endc
 .end

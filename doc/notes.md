@@ -149,6 +149,12 @@ so the push is a 0.3/40 PMOS.
 The restart and stress benches stopped with 'timestep too small' near 1.1 to 1.25 V on the
 return ramp of the rail with a 0.5 or 1 µs largest step. Both now run with a 0.1 µs largest step.
 
+### Bias bench printed a whole vector
+
+The bias bench echoed `v(vref)[7]` directly, which ngspice expands to the whole vector followed
+by the text "[7]", so its VREF line was unreadable. The value is now taken into a scalar first
+and printed as vref_35c_v.
+
 ## Crossing runs
 
 The shortest benches were run once outside CI at supply crossings that the corners leave out, with
