@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: install sim test unit signoff pending clean
+.PHONY: install sim brownout test unit layout png signoff pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
@@ -12,17 +12,27 @@ install:
 sim: install
 	signoff sim signoff/tagref.toml function --corner $(CORNER)
 
+brownout:
+	signoff sim benches/design.toml brownout --corner tt,slow -j 2
+	@for corner in tt slow; do echo "brownout $$corner:"; grep -e "^depth" -e "^stopped" -e "^worst" build/signoff/design.sim.brownout/spec/brownout/$$corner/run.log; done
+
 unit: install
 	$(PYTHON) -m pytest -q
 
-signoff:
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tagref_core.py
+
+png: layout
+	$(PYTHON_EXE) layout/png.py
+
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit pending signoff
+test: unit pending layout signoff
 
 clean:
 	rm -rf build

@@ -5,8 +5,9 @@
 .include ../spice/tagref_trim.spice
 .include ../spice/tagref_filter.spice
 
-* supply collapses to 0 V, then dips to 0.9 V
-Vsupply supply 0 pwl(0 0 10u {vdd} 300u {vdd} 310u 0 330u 0 340u {vdd} 640u {vdd} 650u 0.9 670u 0.9 680u {vdd})
+* supply collapses to 0 V, dips to 0.9 V, then browns out at 0.7 V for 50 us
+Vsupply supply 0 pwl(0 0 10u {vdd} 300u {vdd} 310u 0 330u 0 340u {vdd} 640u {vdd} 650u 0.9 670u 0.9 680u {vdd}
++ 980u {vdd} 990u 0.7 1040u 0.7 1050u {vdd})
 Rsupply supply VDD 10
 
 * start-up fed through its own sources
@@ -19,8 +20,10 @@ Xcore VDD 0 VREF IBIAS PG NG T0 T1 T2 T3 T4 T5 tagref_core
 Xtrim VDD 0 PG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T0 T1 T2 T3 T4 T5 tagref_trim
 Xfilter VREF 0 tagref_filter
 
-* loads of the next stage
-Cload VREF 0 0.5p
+* next stage: 0.5 pF of hv gate, no DC path
+XMgate 0 VREF 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* bias output load
 Vibias IBIAS ibias_load 0
 XMload ibias_load ibias_load 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
@@ -32,19 +35,26 @@ Rtrim1 TRIM1 0 1meg
 Rtrim0 TRIM0 0 1meg
 
 .control
+* Tighten the absolute tolerances to the scale of this circuit's nodes. With the defaults
+* (1 pA, 10 fC) some dips stopped on the return ramp with 'timestep too small'.
+option abstol=1e-15 chgtol=1e-16
 save VREF i(Vibias)
-tran 0.02u 980u 0 0.1u uic
+tran 0.02u 1350u 0 0.1u uic
 
-* settled values before the dip and at the end
+* settled values before each later dip and at the end
 meas tran vf_zero find VREF at=639u
-let vf_dip = VREF[length(VREF) - 1]
+meas tran vf_dip find VREF at=979u
+let vf_brownout = VREF[length(VREF) - 1]
 
 * last exit from the 1% band after each return, other times masked
 let inside_zero = (time gt 340e-6)*(time lt 639e-6)
 let err_zero = (abs(VREF - vf_zero) - 0.01*vf_zero)*inside_zero + (time le 340e-6) - (time ge 639e-6)
 meas tran t_zero when err_zero=0 cross=last
-let err_dip = (abs(VREF - vf_dip) - 0.01*vf_dip)*(time gt 680e-6) + (time le 680e-6)
+let inside_dip = (time gt 680e-6)*(time lt 979e-6)
+let err_dip = (abs(VREF - vf_dip) - 0.01*vf_dip)*inside_dip + (time le 680e-6) - (time ge 979e-6)
 meas tran t_dip when err_dip=0 cross=last
+let err_brownout = (abs(VREF - vf_brownout) - 0.01*vf_brownout)*(time gt 1050e-6) + (time le 1050e-6)
+meas tran t_brownout when err_brownout=0 cross=last
 let core = i(Vibias)[length(VREF) - 1]
 
 * figures only from a running core
@@ -61,6 +71,13 @@ if (vf_dip gt 0.54) and (vf_dip lt 0.66)
     let settle_dip_us = 0
   end
   echo "settle_dip_us = $&settle_dip_us"
+end
+if (vf_brownout gt 0.54) and (vf_brownout lt 0.66)
+  let settle_brownout_us = (t_brownout - 1050e-6)*1e6
+  if settle_brownout_us lt 0
+    let settle_brownout_us = 0
+  end
+  echo "settle_brownout_us = $&settle_brownout_us"
 end
 let core_na = core*1e9
 echo "core_na = $&core_na"

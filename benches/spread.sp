@@ -13,33 +13,45 @@ Rsup sup vdd 10
 * Macro at the centre code, trim pins undriven
 Xdut vdd 0 vref ibias trim4 trim3 trim2 trim1 trim0 tagref
 
-* Next stage: 0.5 pF of gate on VREF, a diode-connected input on IBIAS
-Cload vref 0 0.5p
+* Next stage: 0.5 pF of hv gate on VREF with no DC path, a diode-connected input on IBIAS
+XMgate 0 vref 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 Vib ibias ib 0
 XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* DC load on VREF, off but for the output-resistance point
+Iload vref 0 0
+
 .control
 save v(vref) v(xdut.t0) i(vib)
-dc temp 0 70 5
-* Points 0, 5 and 14 are 0, 25 and 70 C
-let vgs = v(xdut.t0)
+dc temp 0 70 1
+* Points 0, 27 and 70 are 0, 27 and 70 C
+let element = v(xdut.t0)
 let box_mv = (vecmax(v(vref)) - vecmin(v(vref)))*1000
 let core_na = i(vib)*1e9
 let vref = v(vref)
-let vgs_0 = vgs[0]
-let vgs_25 = vgs[5]
-let vgs_70 = vgs[14]
+let element_0 = element[0]
+let element_27 = element[27]
+let element_70 = element[70]
 let vref_0 = vref[0]
-let vref_25 = vref[5]
-let vref_70 = vref[14]
-let core_25 = core_na[5]
-echo "vgs_ms_0c_v = $&vgs_0"
-echo "vgs_ms_25c_v = $&vgs_25"
-echo "vgs_ms_70c_v = $&vgs_70"
+let vref_27 = vref[27]
+let vref_70 = vref[70]
+let core_27 = core_na[27]
+echo "element_0c_v = $&element_0"
+echo "element_27c_v = $&element_27"
+echo "element_70c_v = $&element_70"
 echo "vref_0c_v = $&vref_0"
-echo "vref_25c_v = $&vref_25"
+echo "vref_27c_v = $&vref_27"
 echo "vref_70c_v = $&vref_70"
 echo "box_mv = $&box_mv"
-echo "core_25c_na = $&core_25"
+echo "core_27c_na = $&core_27"
+
+* Draw 1 nA from VREF at 27 C for the output resistance
+alter iload dc = 1n
+dc temp 27 27 1
+let loaded = vecmax(v(vref))
+let shift_mv_per_na = (dc1.vref_27 - loaded)*1000
+let rout_mohm = shift_mv_per_na
+echo "shift_mv_per_na = $&shift_mv_per_na"
+echo "rout_mohm = $&rout_mohm"
 .endc
 .end

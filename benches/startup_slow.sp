@@ -19,8 +19,8 @@ Xcore VDD 0 VREF IBIAS PG NG T0 T1 T2 T3 T4 T5 tagref_core
 Xtrim VDD 0 PG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T0 T1 T2 T3 T4 T5 tagref_trim
 Xfilter VREF 0 tagref_filter
 
-* loads of the next stage
-Cload VREF 0 0.5p
+* loads of the next stage, 0.5 pF of hv gate on VREF
+XMgate 0 VREF 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 Vibias IBIAS ibias_load 0
 XMload ibias_load ibias_load 0 0 sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

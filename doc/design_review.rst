@@ -88,3 +88,85 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - minor
      - The trim bench runs one ngspice session for the 32 operating points.
      - CI time in the README
+   * - R13
+     - An lv NMOS 12/20 diode at a PTAT 100 nA moves by about +25 mV at ss and −24 mV at ff,
+       flat over 0 to 70 C. The ladder adds a PTAT voltage, so removing 24 mV at 27 C leaves
+       5.5 mV of box.
+     - serious
+     - The threshold-setting device stays a long lv NMOS (12/20). The part of the trimmed box
+       that the PTAT trim adds is recorded as a floor, and the row tc stays open at slow and
+       fast.
+     - trim bench at slow and fast; doc/attempts/ (three records)
+   * - R14
+     - The ratio error ε·V_P carries the ratio's drift, and the PTAT trim does not, which adds a
+       slope of the same sign as R13 at slow and fast. The design notes said that the ratio part
+       trims out.
+     - serious
+     - Notes corrected. A split run (doc/attempts/, attempt 2) also showed a device part of the untrimmed
+       slope: M1 sat at 56 to 107 mV of VDS at 70 C, out of weak-inversion saturation, so the
+       core pair is now W/L 5/16, which saturates.
+     - trim bench at slow and fast; spread bench at the crossings
+   * - R15
+     - One diode as the summing element leaves the untrimmed output at +72/−78 mV at slow and
+       fast, beyond the ladder's ±62 mV.
+     - serious
+     - A VGS multiplier of 1.775 (M_S 12/20, R_A 31 and R_B 40 rhigh strips from one unit), R_C
+       5 % and R_S about 25 % rhigh by value. The untrimmed output is +43, −44 mV at worst over
+       slow, fast and the crossed passives (doc/notes.md).
+     - spread bench; rows vref_low, vref_high, function_corners at slow and fast
+   * - R16
+     - VREF's output resistance is about R_S, so a leaky lv gate load moves VREF by millivolts,
+       and the benches loaded VREF with an ideal capacitor.
+     - serious
+     - Every bench loads VREF with 0.5 pF of hv gate (W/L 16/10, no DC path). The pin table
+       states the load and the output resistance (4.0 to 5.2 MΩ, spread bench), and one
+       recorded run with an lv gate load gives its shift.
+     - every bench; spread bench (rout_mohm); the lv-load run in doc/notes.md
+   * - R17
+     - A 50 µs brown-out to a depth between 0 and 0.9 V stopped ngspice's transient at tt.
+     - moderate
+     - The stop was numerical, on the return ramp while the injector switched on. The restart
+       and brown-out decks set abstol = 1e-15 and chgtol = 1e-16. The depth sweep (0 to 1.5 V)
+       ran with no stop at tt and slow, and its worst depth, 0.7 V, is the third restart case.
+     - make brownout; row restart_brownout
+   * - R18
+     - The idle detector's pull-down XMLKX is an off transistor, so re-arming after a dip rests
+       on a leakage that falls by decades at ss and 0 C.
+     - moderate
+     - No change. A run with XMLKX removed (0 A) re-armed after every 50 µs dip from 0 to
+       1.5 V at tt, slow and fast, because X follows the collapsing rail through XMSEN and XCX
+       holds it low on the return, so the leak does not take part in re-arming. A defined
+       pull-down that is on with the core off and under 2 nA with it running would need about
+       20 mm of 0.3 µm hv PMOS.
+     - rows restart_zero, restart_dip and restart_brownout at every corner; the 0 A run in
+       doc/notes.md
+   * - R19
+     - M_S carries I − VGS/R_B, which rises faster than PTAT, so more rhigh is needed in R_S.
+     - moderate
+     - The mixes were solved with the real divider (R_B 8.8 MΩ, about 14 nA).
+     - spread bench at the crossings
+   * - R20
+     - The accuracy budget allowed 6.3 mV of TC while the trimmed box at slow and fast is 12 to
+       17 mV.
+     - moderate
+     - The TC at tt is tilted to −25 µV/K, which centres the trimmed slow and fast boxes between
+       the ±2.5 % limits. The margins are measured, not budgeted (trim bench, 30 samples, and the
+       300-sample record in doc/notes.md).
+     - rows vref_low and vref_high at slow and fast
+   * - R21
+     - The principle, the model and the R_out and settling lines still described one diode.
+     - moderate
+     - The README and the pin table describe the multiplier and its output resistance. The model
+       is not built yet.
+     - model bench (pending)
+   * - R22
+     - A multiplier clamps its drain only after its gate charges through R_A, so a start-up
+       kick could drive the lv M_S drain above 1.2 V.
+     - moderate
+     - XCM, 0.6 pF of cap_cmim from the drain of M_S to its gate.
+     - row stress
+   * - R23
+     - R_A + R_B in rppd would take most of the core area.
+     - minor
+     - R_A and R_B are rhigh strips of 0.5 µm. The drawn core is 0.031 mm².
+     - layout (signoff/tagref_core.toml)

@@ -3,7 +3,7 @@
 .subckt tagref_startup VDD VSS PG NG
 
 * detect an idle core, PG near VDD, and pull PG into NG
-XMSEN X PG VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/27 copy, below the leak of XMLKX while PG is within 0.25 V of VDD
+XMSEN X PG VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/19 copy, below the leak of XMLKX while PG is within 0.25 V of VDD
 XMLKX X VSS VSS VSS sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ off-state leak only, tens of pA at fast
 XMIPX Y X VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong pull-up, high trip re-arms after a dip
 XMINX Y X VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weak against XMIPX

@@ -35,12 +35,13 @@ def probe_core(netlist):
     body = [f".subckt {CORE}_probed {' '.join(ports)} {PROBE_NODE}"]
 
     # Move the gates on the gate line over to the probe node, except the diode's own,
-    # so that the diode loops stay closed and only the core's loop is opened
+    # so that the diode loops stay closed and only the core's loop is opened. An extracted
+    # netlist may write the diode's drain as its source, so either diffusion marks it.
     moved = 0
     for line in lines[start + 1:end]:
         tokens = line.split()
         if tokens and tokens[0][0] in "xX" and len(tokens) > 5 and re.match(r"sg13_(lv|hv)_[np]mos$", tokens[5]):
-            if tokens[2] == GATE_LINE and tokens[1] != GATE_LINE:
+            if tokens[2] == GATE_LINE and GATE_LINE not in (tokens[1], tokens[3]):
                 tokens[2] = PROBE_NODE
                 moved += 1
                 line = " ".join(tokens)
@@ -74,8 +75,8 @@ Xfilter vref 0 tagref_filter
 Vloop ngx ng dc 0 ac 0
 Iloop 0 ngx dc 0 ac 0
 
-* Next stage
-Cload vref 0 0.5p
+* Next stage, 0.5 pF of hv gate on VREF
+XMgate 0 vref 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 Vib ibias ib 0
 XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -112,8 +112,8 @@ Ct0 trim0 0 100f
 
 Xdut vdd 0 vref ibias trim4 trim3 trim2 trim1 trim0 {cell}
 
-* Next stage
-Cload vref 0 0.5p
+* Next stage, 0.5 pF of hv gate on VREF
+XMgate 0 vref 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 Vib ibias ib 0
 XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -48,10 +48,10 @@ def circuit(header, netlist):
             f"Rdrive_{pin} drive_{pin} {pin} 1k",
         ]
 
-    # Load VREF with the gate and IBIAS with the next stage's diode
+    # Load VREF with 0.5 pF of hv gate and IBIAS with the next stage's diode
     lines += [
         "Xdut vdd 0 vref ibias trim4 trim3 trim2 trim1 trim0 tagref",
-        "Cload vref 0 0.5p",
+        "XMgate 0 vref 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u",
         "Vibias ibias diode 0",
         "Xdiode diode diode 0 0 sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u",
     ]

@@ -26,6 +26,13 @@ def test_probe_moves_only_the_copied_gates():
     assert probed.splitlines()[0].endswith("T5 NG_LOOP")
 
 
+def test_probe_keeps_a_diode_written_source_first():
+    text = small_netlist().replace("XM1 NG NG VSS VSS", "XM1 VSS NG NG VSS")
+    probed, moved = probe_core(text)
+    assert moved == 2
+    assert "XM1 VSS NG NG VSS" in probed
+
+
 def test_probe_without_core_fails():
     with pytest.raises(ProbeError):
         probe_core(".subckt other A B\n.ends other\n")

@@ -1,54 +1,62 @@
 # Design notes
 
-## Untrimmed corner spread
+## Summing element and corner spread
 
-The first measurement of the design was the untrimmed spread of VGS(M_S) and of VREF at the centre
-code over the three corners, because a single PTAT trim turns a shift of VGS(M_S) into TC. The
-run is `signoff sim signoff/tagref.toml spread --corner C` for C in tt, slow and fast (bench
-benches/spread.sp, whole macro, pins undriven, 0 to 70 C at the corner's supply).
+A single trim at 27 C reaches ±62 mV (31 steps of at most 4 mV), so the untrimmed output must stay
+within that at every corner, and the trimmed TC grows with the distance that the trim removes.
+Four summing elements were compared on the whole macro with VREF loaded by 0.5 pF of hv gate. Each
+candidate netlist was put in a copy of the project and run with
 
-| Corner | VGS(M_S) at 0 / 25 / 70 C (V) | VREF at 0 / 25 / 70 C (V) | Box (mV) | Core at 25 C (nA) |
-|---|---|---|---|---|
-| tt (2.3 V) | 0.147 / 0.130 / 0.100 | 0.6014 / 0.6005 / 0.5996 | 1.8 | 96.7 |
-| slow (ss, wcs, 1.6 V) | 0.169 / 0.151 / 0.119 | 0.6718 / 0.6716 / 0.6661 | 6.1 | 86.9 |
-| fast (ff, bcs, 3.0 V) | 0.127 / 0.110 / 0.082 | 0.5193 / 0.5197 / 0.5224 | 3.1 | 109.4 |
+```
+signoff sim signoff/tagref.toml spread --corner C --at vdd=2.3     (C = tt, slow, fast)
+signoff sim benches/design.toml spread --corner C                  (C = ss_bcs, ff_wcs, at 2.3 V)
+signoff sim signoff/tagref.toml trim --corner C --samples 0        (C = slow, fast)
+```
 
-VGS(M_S) moves by +21 mV at slow and −20 mV at fast at 25 C, which is less than the ±25 mV of its
-threshold because the core current falls at slow and rises at fast. VREF moves by +71 mV and
-−81 mV.
+The mixes of every candidate were solved for the TC null near 35 C at tt. The table gives the
+untrimmed VREF at 27 C and 2.3 V, less 0.600 V, and the trimmed box (VREF range over 0 to 70 C and
+1.6 to 3.0 V at the chosen code).
 
-VGS(M_S) alone was also swept over size with an ideal 100 nA current (an exploration deck kept
-out of the project). Every long lv device moved by +25 to +30 mV at ss and −18 to −31 mV at ff,
-whatever its size, and its slope ran from −0.9 mV/K in deep weak inversion (W/L 4) to
-−0.3 mV/K near moderate inversion (W/L 1/40). M_S is W/L 12/20, where VGS is about 0.12 V and
-the slope −0.8 mV/K.
+| Element (rhigh share of R_C / R_S by value) | tt | slow | fast | ss, bcs passives | ff, wcs passives | Trimmed box slow / fast |
+|---|---|---|---|---|---|---|
+| one lv diode 12/20, first cut (5 % / 87 %) | +0.4 mV | +71.7 mV | −80.6 mV | −34.0 mV | +27.9 mV | 20.7 / 19.1 mV (482 / 441 ppm/C), trim at its end codes |
+| two stacked lv diodes 12/20 (33 % / 0 %) | −0.2 mV | +29.0 mV | −19.7 mV | +83.1 mV | −71.8 mV | 17.8 / 21.8 mV (418 / 508 ppm/C) |
+| VGS × 1.8, core pair 12/8 (5 % / 21 %) | −0.1 mV | +42.1 mV | −40.2 mV | +39.9 mV | −37.8 mV | 18.0 / 21.1 mV (420 / 490 ppm/C) |
+| VGS × 1.775, core pair 5/16, tilted (5 % / 25 %), built | 0.0 mV | +43.1 mV | −43.5 mV | +43.0 mV | −44.0 mV | 15.5 / 13.8 mV (362 / 316 ppm/C) |
 
-The larger part of the spread is not VGS but the ratio R_S/R_C. The kit's wcs and bcs corners move
-rhigh by ±25 % and rppd by ±10 % together, so a ratio whose rhigh shares by value are x (R_S) and
-y (R_C) moves by about 0.136·(x − y) at wcs, while its drift is Δα = −2470 ppm/K·(x − y). The
-ratio's corner shift is therefore fixed by the drift that the TC null needs:
-ΔV_P ≈ −V_P·Δα·55 K = (V_P/T0 + dVGS/dT)·55 K. For every lv M_S that was tried this is 33 to
-48 mV, in the same direction as the VGS shift (ss with wcs, ff with bcs). The untrimmed spread of
-about ±75 mV is wider than the ±62 mV that a 5-bit ladder with steps of at most 4 mV can reach,
-so the rows that need a trim at slow and fast (vref_low, vref_high, tc) and function_corners stay
-open. The ratio part trims out exactly, because it is a ratio error of the PTAT term. Only the
-VGS part costs TC after trim, (1/T0 + Δα)·70 K·ΔVGS, about 3 mV of box for 25 mV.
+The stacked diodes reach the signed-off corners but not the crossed ones, where the threshold and
+ratio shifts add (the ladder cannot remove +83 mV). The multiplier keeps every combination within
+±45 mV. Its untrimmed shift is the sum of a device part A, about 1.775 × 24 mV, which follows the
+process corner, and a ratio part B, which follows the resistor corner and shrinks as the
+multiplier raises the element's 0 K intercept toward VREF. Slow and fast see A + B, the crossed
+corners A − B, so the multiplier was set where the two are equal.
 
-### Attempts on the corner rows
+The ratio part does not trim out, which an earlier version of these notes said. The ratio error
+ε·V_P carries the drift Δα of R_S/R_C, while the PTAT trim step does not, so it leaves a slope
+ε·V_P·Δα. At slow and fast it has the same sign as the slope that the PTAT trim adds when it
+removes the device part, because the kit's wcs and bcs corners move rhigh by ±25 % and rppd by
+±10 % together.
 
-1. M_S W/L 12/20, R_S 87 % rhigh, R_C 5 % rhigh (this circuit). The spread bench gives +71 mV at
-   slow and −81 mV at fast around 0.601 V at tt (table above). The trim bench picks code −16 at
-   slow and +15 at fast, the ends of the range, and the rows vref_low, vref_high and tc miss there.
-2. M_S nearer moderate inversion (W/L 1/40, VGS 0.33 V, −0.29 mV/K). The null needs
-   Δα = −2.2e-3/K, which the ladder's rppd share (the ladder is in the core's mix) puts out of
-   reach, and the spread estimate is still ±63 mV. M_S in deep weak inversion (W/L 40/10) is
-   worse, about ±73 mV. Not taken.
-3. An hv M_S (VGS 0.46 V at W/L 10, −1.35 mV/K) makes V_P/T0 + dVGS/dT negative, so that the
-   ratio shift opposes the VGS shift. The null then needs R_C all rhigh and VGS near 0.36 V, an
-   hv device of W/L near 200 (800 µm wide at L = 4 µm). The hand estimate from the VGS sweep is
-   +24 mV at slow and −11 mV at fast, but the bias current, now set by rhigh alone, spans 69 to
-   169 nA over the corners against the 160 nA limit. It changes the architecture, so it needs its
-   own review before it is built. Not taken in this circuit.
+A split run showed a third part. With the core pair at W/L 12/8, ss devices with typical
+resistors gave −0.089 mV/K of untrimmed slope against 0.000 at tt, while tt devices with wcs
+resistors gave only −0.024 mV/K. The core current's ratio i(70 C)/i(0 C) was 1.251, 1.265 and
+1.286 at ss, tt and ff: M1 ran at a VGS (and VDS) of 56 to 107 mV at 70 C, below the 4 U_T that
+weak-inversion saturation needs, and M2's drain sat at a different distance from its source, so
+the current ratio of the pair moved with process. At W/L 5/16 (80 µm², at least the 70 µm² that
+the offset needs) M1's VGS is 129 to 184 mV at 70 C and the ratio is 1.270 to 1.271 at all three
+process corners. The trimmed boxes fell from 18 to 21 mV to 14 to 16 mV.
+
+The tc row stays open at slow and fast (doc/attempts/ holds three records). What remains is the
+PTAT trim itself: removing 43 mV at 27 C adds 10 mV of box, 240 ppm/C, against the row's 6.3 mV.
+A non-PTAT trim would break the step window (3.87 to 4.0 mV at every corner), because only a
+resistor ratio times U_T ln 8 is free of the device corners.
+
+### Trim window
+
+The step is u·I, with I·R_C = 1.28·U_T·ln 8 for this pair, and the span must be at least 120 mV
+with no step above 4.0 mV, a window of 3.3 %. I·R_C moves by 1.8 % between slow and fast, because
+the pair is near moderate inversion, so the step is centred on that spread with R_C's part strip.
+The trim bench gives the largest step, 3.98 mV, at fast and the smallest span, 121.0 mV, at slow.
 
 ## Design failures
 
