@@ -118,6 +118,9 @@ Vib ibias ib 0
 XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
+* Tighten the absolute tolerances to the scale of the start-up's fF nodes at nA, because with the
+* defaults the return ramp of the rail stops on 'timestep too small'.
+option abstol=1e-15 chgtol=1e-16
 tran 0.1u 2300u 0 0.1u uic
 let worst = 0
 {expressions}

@@ -163,6 +163,59 @@ The bias bench echoed `v(vref)[7]` directly, which ngspice expands to the whole 
 by the text "[7]", so its VREF line was unreadable. The value is now taken into a scalar first
 and printed as vref_35c_v.
 
+### Core pair out of weak-inversion saturation
+
+With M1 and M2 at W/L 12/8, M1's VGS, which is also its VDS, fell to 56 mV at ff and 70 C, and
+the core current's temperature ratio moved with process (split runs in doc/attempts/). The untrimmed
+slope at slow and fast grew by 0.09 to 0.13 mV/K, which the trim cannot remove. The pair is now
+W/L 5/16, where M1's VGS stays above 129 mV at 70 C, and XMLQ and XMLB follow at 1.25/16.
+
+### Trim window at the corners
+
+After the pair change the largest step was 3.965 mV at fast while the span was 120.5 mV at slow,
+only 0.4 % above its limit, because I·R_C moves by 1.8 % between those corners. R_C's part strip
+was shortened from 43.9 to 38.5 µm, which raises every step by 0.4 % and gives 3.98 mV and
+121.0 mV.
+
+### Trimmed slow and fast boxes off centre
+
+With the TC nulled at 35 C the 30-sample trim run put fast within 0.9 mV of the +2.5 % limit
+(0.6139 V) while slow kept 3 mV below its −2.5 % limit. R_S now holds a little more rhigh, which
+tilts the untrimmed TC at tt to −25 µV/K, and the worst samples are 0.5875 V at slow and 0.6127 V
+at fast.
+
+### Return ramp stopped the transient
+
+Brown-out and restart runs stopped with 'timestep too small' on the return ramp, with VDD between
+1.2 and 2.1 V and the injector turning on. Whether a run stopped depended on the step size, not
+on the circuit. Raising itl4 did not help and trtol = 1 still failed 2 of 54 runs. The restart and
+brown-out decks set abstol = 1e-15 and chgtol = 1e-16, tolerances at the scale of nodes of a few fF
+at nA, and then none of 54 runs stopped.
+
+### Resistor arrays against the implant rules
+
+At a strip pitch of 1.0 µm the PCells' implant and salicide-block margins left gaps of 0.1 to
+0.14 µm (pSD.b, EXTB.b, EXTB.c, Sal.b). At 0.7 µm neighbouring layers overlap and merge, which the
+deck accepts. Where the strip length changes, a long strip's salicide block came within 0.17 µm of
+a short neighbour's contact (Sal.d, Sal.e), so 0.8 µm is added there.
+
+### Latch-up distance in the arrays
+
+With only an outer tap ring, the middle of the core pair and PMOS arrays lay more than 20 µm from a
+tap (LU.a, LU.b). A tap strip now crosses each array after every second row.
+
+### Metal2 shorts between the two columns
+
+In the first two-column floorplan, tracks from both columns met at the same height in the central
+strip and LVS reported VDD shorted to VSS. Each column now has its own vertical lines, and a net
+used on both sides is joined by one Metal2 crossing clear of every track.
+
+### Loop gain of +26 dB on the extracted core
+
+The extraction wrote M1 with its drain and source exchanged, and the loop probe, which recognised
+the diode of the gate line only by its drain, opened M1's gate too. The probe now treats a device
+with the gate line on either diffusion as the diode, and a unit test covers it.
+
 ## Crossing runs
 
 The shortest benches were run once outside CI at supply crossings that the corners leave out, with
