@@ -4,17 +4,21 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: install sim brownout test unit layout png signoff pending clean
+.PHONY: install sim brownout mismatch test unit layout png signoff pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
 
-sim: install
+sim: install layout
 	signoff sim signoff/tagref.toml function --corner $(CORNER)
 
-brownout:
+brownout: layout
 	signoff sim benches/design.toml brownout --corner tt,slow -j 2
 	@for corner in tt slow; do echo "brownout $$corner:"; grep -e "^depth" -e "^stopped" -e "^worst" build/signoff/design.sim.brownout/spec/brownout/$$corner/run.log; done
+
+mismatch: layout
+	signoff sim signoff/tagref.toml bias --samples 300
+	signoff sim signoff/tagref.toml trim --samples 300
 
 unit: install
 	$(PYTHON) -m pytest -q

@@ -218,16 +218,77 @@ with the gate line on either diffusion as the diode, and a unit test covers it.
 
 ## Crossing runs
 
-The shortest benches were run once outside CI at supply crossings that the corners leave out, with
-`signoff sim signoff/tagref.toml BENCH --corner C --at vdd=V`:
+Each block's shortest benches were run once outside CI at the crossings that the three signed-off
+corners leave out, with `signoff sim benches/design.toml BENCH --corner C` on the extracted core
+(trim with `--samples 0`). The crossing corners are defined in benches/design.toml: slow_hot (ss,
+wcs, 1.6 V, 70 C), fast_low (ff, bcs, 1.6 V, 70 C), fast_cold (ff, bcs, 3.0 V, 0 C), ss_bcs and
+ff_wcs (devices against passives, 2.3 V, 27 C), and sf_low and fs_low (1.6 V, 27 C).
 
-| Bench | Crossing | Result |
+| Crossing | function VREF (V) | core (nA) | startup_fast settle (µs) | restart zero / dip / brown-out (µs) | line (mV/V) | psrr (dB) | ibias over 0 to 70 C (nA) | stress (V) |
+|---|---|---|---|---|---|---|---|---|
+| slow_hot | 0.6392 | 100.9 | 22.0 | 26.9 / 29.2 / 60.9 | 0.31 | 48.6 | 79.5 to 100.9 | 0.407 |
+| fast_low | 0.5570 | 127.4 | 28.7 | 14.0 / 4.5 / 35.7 | 0.55 | 46.2 | 100.4 to 127.4 | 0.345 |
+| fast_cold | 0.5556 | 100.5 | 37.4 | 33.7 / 20.6 / 51.1 | 0.28 | 45.9 | 100.5 to 127.7 | 0.667 |
+| ss_bcs | 0.6427 | 111.9 | 31.6 | 28.7 / 18.0 / 44.4 | 0.26 | 46.1 | 101.5 to 128.9 | 0.545 |
+| ff_wcs | 0.5558 | 86.9 | 54.3 | 41.3 / 22.5 / 52.8 | 0.34 | 48.4 | 78.9 to 100.0 | 0.484 |
+| sf_low | 0.6214 | 98.1 | 13.2 | 10.4 / 0.0 / 46.4 | 0.29 | 47.3 | 89.0 to 112.9 | 0.430 |
+| fs_low | 0.5780 | 97.6 | 11.3 | 18.4 / 22.2 / 52.0 | 0.29 | 47.3 | 88.6 to 112.4 | 0.387 |
+
+The settled start-up current stayed between 0.62 and 0.85 nA. The stress bench first stopped with
+'timestep too small' at ss_bcs, ff_wcs and sf_low (and at tt in CI) on the return ramp of the
+rail; it now sets the same tolerances as the restart deck.
+
+The trim bench trims at 27 C and 2.3 V, so at slow_hot, fast_low and fast_cold it repeats the
+trim of slow and fast. At the crossed passives it misses the trim window, and that case is listed
+here rather than mended:
+
+| Crossing | Trim code | Largest step | Span | Trimmed range | TC after trim |
+|---|---|---|---|---|---|
+| ss_bcs | −11 | 4.023 mV (limit 4.0) | 124.5 mV | 0.5927 to 0.6017 V | 209 ppm/C |
+| ff_wcs | +11 | 3.898 mV | 119.9 mV (limit 120) | 0.5956 to 0.6026 V | 155 ppm/C |
+| sf_low | −5 | 3.953 mV | 122.3 mV | 0.5972 to 0.6041 V | 156 ppm/C |
+| fs_low | +6 | 3.934 mV | 121.7 mV | 0.5997 to 0.6044 V | 101 ppm/C |
+
+The step is u·I and I·R_C follows the pair's inversion level, so it is 3.7 % larger at ss_bcs
+(111.9 nA) than at ff_wcs (86.9 nA), wider than the 3.3 % window. A scan of the pair's size
+(M1 and the M2 units, typical temperature, the ratio of I·R_C between ss_bcs and ff_wcs against the
+spread of the current's 70 C to 0 C ratio between ss and ff) shows the trade:
+
+| M1 and M2 units W/L | I·R_C ss_bcs / ff_wcs | i(70 C)/i(0 C), ss less ff |
 |---|---|---|
-| function | fast (ff, bcs, 70 C) at 1.6 V | VREF 0.520 V, core 127.6 nA, the same spread as at 3.0 V |
-| startup_fast | fast at 1.6 V | the 1 % band is left for the last time 12 µs after the ramp, start-up current 0.86 nA |
-| startup_fast | slow (ss, wcs, 0 C) at 3.0 V | last exit 41 µs after the ramp, start-up current 0.63 nA |
-| stress | slow at 3.0 V | 0.585 V across the worst lv device |
+| 12/8 (first cut) | 0.996 | −0.031 |
+| 10/12 | 1.010 | −0.021 |
+| 8/12 | 1.017 | −0.012 |
+| 6/12 | 1.024 | −0.004 |
+| 5/16 (built) | 1.037 | 0.000 |
 
-The start-up benches print no figure there, because VREF lies outside the function window as at
-the corners. The crossing of passives against transistors (for example ss devices with bcs
-resistors) needs corners that the configuration does not define and was not run.
+A deeper weak inversion keeps the step at the crossings but brings back the process-dependent
+slope that costs the signed-off rows vref_low and vref_high their margin. 5/16 keeps those rows,
+which the specification asks at every corner, and the crossing misses of trim_step and trim_span
+(0.6 % and 0.1 %) stay listed. A pair whose drain is held above its gate (a level-shifted diode)
+would give both and is the next step.
+
+## Output resistance and the VREF load
+
+The spread bench draws 1 nA from VREF at 27 C and prints the shift: 4.62 mV at tt, 5.24 mV at slow
+and 4.01 mV at fast, so VREF's output resistance is 4.0 to 5.2 MΩ, about R_S plus the multiplier's
+1.775/gm. No cheap way to lower it was found: a follower would need its own bias branch and
+headroom, and a smaller R_S needs a larger core current for the same V_P.
+
+Every bench loads VREF with 0.5 pF of hv gate (W/L 16/10, 0.50 pF at 0.6 V by AC analysis), which
+draws no DC current. One run outside CI replaced it by an lv NMOS gate of W/L 6.5/6.5 (0.5 pF) in
+the spread and trim benches (`--samples 0`), to record what a leaky gate does:
+
+| Corner | VREF at 27 C, hv gate | with the lv gate | Span, hv / lv | TC after trim, hv / lv |
+|---|---|---|---|---|
+| tt | 0.5997 V | 0.5978 V (−2.0 mV) | 122.0 / 119.6 mV | 42 / 43 ppm/C |
+| slow | 0.6426 V | 0.6418 V (−0.8 mV) | 121.0 / 120.0 mV | 362 / 366 ppm/C |
+| fast | 0.5565 V | 0.5517 V (−4.8 mV) | 123.2 / 117.2 mV | 313 / 243 ppm/C |
+
+The lv gate's leakage, 0.15 to 1.2 nA, flows through R_S and the ladder, so it also shortens the
+trim span below the 120 mV limit at tt and fast. The pin table therefore asks for hv gates only.
+
+## Brown-out sweep
+
+`make brownout` drops the rail from its corner value to a depth of 0 to 1.5 V in 0.1 V steps for
+50 µs with 10 µs edges, and reports each run's settling after the return.
