@@ -60,7 +60,7 @@ their reasons. The rows stress, restart_zero, restart_dip, restart_brownout and 
 project's own.
 
 Every row but tc is met at every corner. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
-and 316 ppm/C at fast: a single PTAT trim at 27 C adds a slope when it removes the ±43 mV by which
+and 313 ppm/C at fast: a single PTAT trim at 27 C adds a slope when it removes the ±43 mV by which
 the untrimmed output moves at those corners. The analysis and three recorded attempts are in
 doc/attempts/, and the corner spread of the summing elements that were compared is in
 doc/notes.md. The worst of the 30 trimmed samples lie 1.8 mV (slow) and 3.3 mV (fast) inside the

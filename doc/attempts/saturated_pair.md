@@ -12,7 +12,8 @@ fast between the ±2.5 % limits. This is the circuit in spice/tagref_core.spice.
 
 ## Runs
 
-The same commands as attempt 1, on the project as it stands.
+The same commands as attempt 1, on the project as it stands, before the core was drawn (schematic
+core). With the extracted core the trim bench gives 362 ppm/C at slow and 313 ppm/C at fast.
 
 | Corner | Untrimmed VREF at 27 C, 2.3 V | Trim code | Trimmed range over 0 to 70 C, 1.6 to 3.0 V | TC after trim |
 |---|---|---|---|---|
