@@ -292,3 +292,36 @@ trim span below the 120 mV limit at tt and fast. The pin table therefore asks fo
 
 `make brownout` drops the rail from its corner value to a depth of 0 to 1.5 V in 0.1 V steps for
 50 µs with 10 µs edges, and reports each run's settling after the return.
+
+| Corner | Runs stopped | Worst depth | Settling there | Settling at 0 V |
+|---|---|---|---|---|
+| tt | 0 of 16 | 0.7 V | 47.8 µs | 21.6 µs |
+| slow | 0 of 16 | 0.7 V | 66.5 µs | 30.8 µs |
+
+Every depth came back to the VREF that it left, and depths of 0.6 to 0.8 V were the slowest. The
+restart bench holds 0.7 V as its third case (row restart_brownout).
+
+The idle detector's pull-down XMLKX is an off transistor, and its leakage falls by decades at ss
+and 0 C. To see whether re-arming rests on it, the sweep was run once more with XMLKX removed from
+a copy (`signoff sim benches/design.toml brownout --corner tt,slow,fast -j 3`). Every depth
+completed and settled, at worst in 47.7 µs at tt, 66.5 µs at slow and 37.9 µs at fast: X follows
+the collapsing rail down through XMSEN, and XCX holds it low while the rail returns. The leak
+matters only for a core that stops with no rail event. A defined pull-down that is on while the
+core is off and below 2 nA while it runs would need about 20 mm of 0.3 µm hv PMOS at fast, so
+XMLKX stays.
+
+## Mismatch record, 300 samples
+
+`make mismatch` runs the bias and trim benches with 300 fixed-seed samples at each corner. The bias
+bench ran at tt, slow and fast on the extracted core:
+
+| Corner | IBIAS over 0 to 70 C (nA) | σ | Untrimmed VREF at 35 C (V) | σ |
+|---|---|---|---|---|
+| tt | 84.9 to 116.5 | 12.0 | 0.5806 to 0.6201 | 6.6 mV |
+| slow | 76.0 to 104.3 | 10.7 | 0.6226 to 0.6635 | 6.8 mV |
+| fast | 96.2 to 131.7 | 13.7 | 0.5386 to 0.5763 | 6.4 mV |
+
+Every sample meets ibias (60 to 160 nA). The untrimmed σ of VREF is about 6.6 mV. A hand estimate
+from the device sizes puts most of it in the offset of the M1/M2 pair, which reaches VREF
+multiplied by R_S/R_C (about 5.7); the contributions were not separated by simulation. Three σ
+is more than the reach that the ladder has left beyond the ±43 mV corner shift.
