@@ -102,9 +102,9 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        slope of the same sign as R13 at slow and fast. The design notes said that the ratio part
        trims out.
      - serious
-     - Notes corrected. A split run (doc/attempts/, attempt 2) also showed a device part of the untrimmed
-       slope: M1 sat at 56 to 107 mV of VDS at 70 C, out of weak-inversion saturation, so the
-       core pair is now W/L 5/16, which saturates.
+     - Notes corrected. A split run (doc/attempts/, attempt 2) also showed a device part of
+       the untrimmed slope: M1 sat at 56 to 107 mV of VDS at 70 C, out of weak-inversion
+       saturation, so the core pair is now W/L 5/16, which saturates.
      - trim bench at slow and fast; spread bench at the crossings
    * - R15
      - One diode as the summing element leaves the untrimmed output at +72/−78 mV at slow and

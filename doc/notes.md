@@ -325,3 +325,15 @@ Every sample meets ibias (60 to 160 nA). The untrimmed σ of VREF is about 6.6 m
 from the device sizes puts most of it in the offset of the M1/M2 pair, which reaches VREF
 multiplied by R_S/R_C (about 5.7); the contributions were not separated by simulation. Three σ
 is more than the reach that the ladder has left beyond the ±43 mV corner shift.
+
+The trim bench ran with 300 samples at slow only, on the extracted core
+(`signoff sim signoff/tagref.toml trim --corner slow,fast --samples 300`, stopped once slow was
+complete because the fast half would not have finished within the working session). Fast and tt
+with 300 samples were not run.
+
+| Corner | Samples | Lowest trimmed VREF | Highest trimmed VREF | TC after trim | Codes chosen |
+|---|---|---|---|---|---|
+| slow | 300 | 0.58509 V (limit 0.585) | 0.60886 V (limit 0.615) | 244 to 503 ppm/C, median 364 | −16 to −6, one sample at the end code −16 |
+
+Every slow sample meets vref_low and vref_high, the worst by only 0.09 mV. One sample needed the
+end code of the ladder, which shows how little reach the untrimmed spread and the mismatch leave.
