@@ -58,7 +58,6 @@ XRC15 rc14 rc15 VSS rppd w=0.5u l=75u $ unit strip, 38.2 k
 XRC16 rc15 rc16 VSS rppd w=0.5u l=75u $ unit strip, 38.2 k
 XRCp rc16 VSS VSS rppd w=0.5u l=38.5u $ part strip, sets the core to 97 nA and the step to 3.94 mV
 
-
 * NMOS cascode bias
 XMPN vcn PG VDD VDD sg13_hv_pmos w=0.75u l=15u as=0.26p ad=0.26p ps=2.18u pd=2.18u $ 0.75/15, a quarter copy for 25 nA
 XMNB vcn vcn nb VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1/2 hv diode, gives vcn one hv VGS above nb
@@ -72,7 +71,7 @@ XMLQ q NG VSS VSS sg13_lv_nmos w=1.25u l=16u as=0.43p ad=0.43p ps=3.18u pd=3.18u
 
 * Summing resistor
 * R_S carries about 25 % rhigh by value against 5 % in R_C, so R_S/R_C falls with temperature
-* and nulls the first-order TC of VREF near 35 C.
+* and cancels the first-order TC of VREF.
 XRSH1 VREF sh1 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
 XRSH2 sh1 sh2 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
 XRSH3 sh2 sh3 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
