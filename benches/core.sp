@@ -31,14 +31,14 @@ XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 save v(vref) i(vib) i(vsup)
 dc temp 0 70 5
 let ib = i(vib)*1e9
-let core = -i(vsup)*1e9
+let rail = -i(vsup)*1e9
 let low = vecmin(ib)
 let high = vecmax(ib)
-let core_low = vecmin(core)
-* core_na is the rail current, lowest over temperature. A core that has not started draws
-* less than 20 nA, and then nothing is printed.
-if core_low > 20
-  echo "core_na = $&core_low"
+let rail_low = vecmin(rail)
+
+* figures only from a running macro, whose rail current is far above 20 nA
+if rail_low > 20
+  echo "rail_na = $&rail_low"
   echo "ibias_na = $&low"
   echo "ibias_na = $&high"
 end

@@ -216,6 +216,19 @@ The extraction wrote M1 with its drain and source exchanged, and the loop probe,
 the diode of the gate line only by its drain, opened M1's gate too. The probe now treats a device
 with the gate line on either diffusion as the diode, and a unit test covers it.
 
+### Stress bench stopped on the extracted core
+
+The first CI run with the extracted core voided the stress bench at tt with 'timestep too small'
+on the return ramp of the rail (735 µs), although the schematic core had passed. The stress deck
+now sets abstol = 1e-15 and chgtol = 1e-16 as the restart deck does, and gives 0.51, 0.46 and
+0.60 V at tt, slow and fast.
+
+### Output-resistance point read from the wrong analysis
+
+The spread bench's 1 nA point at first read the unloaded VREF from the current plot, which after
+the second analysis no longer holds it, and ngspice stopped on an invalid expression. The bench
+now reads it as dc1.vref_27.
+
 ## Crossing runs
 
 Each block's shortest benches were run once outside CI at the crossings that the three signed-off
