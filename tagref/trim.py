@@ -3,12 +3,19 @@
 import math
 import numbers
 import re
+import sys
 from collections.abc import Mapping
+from pathlib import Path
 
 CODE_MIN = -16
 CODE_MAX = 15
 CODES = range(CODE_MIN, CODE_MAX + 1)
 PIN_COUNT = 5
+PIN_NAMES = tuple(f"TRIM{bit}" for bit in reversed(range(PIN_COUNT)))
+
+# A production reading outside this window is a broken contact, not a trim point
+VREF_MIN = 0.3
+VREF_MAX = 0.9
 
 # Accept m5 and -5 for code -5, and reject anything else after the prefix.
 MEASUREMENT_NAME = re.compile(r"vref_code_(.*)")
@@ -124,3 +131,66 @@ def parse_measurements(text):
         except (IndexError, ValueError):
             raise TrimError(f"line {number}: value {rest.strip()!r} of {name.strip()} is not a number") from None
     return measurements
+
+
+def read_measurement_file(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"{path}: cannot read ({error.strerror})") from None
+
+    measured = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        content = line.split("#", 1)[0].replace(",", " ").split()
+        if not content:
+            continue
+        where = f"{path}, line {number}"
+        if len(content) != 2:
+            raise TrimError(f"{where}: expected a code and a voltage, got {line.strip()!r}")
+
+        # Check the code
+        try:
+            code = int(content[0])
+        except ValueError:
+            raise TrimError(f"{where}: code {content[0]!r} is not an integer") from None
+        if not CODE_MIN <= code <= CODE_MAX:
+            raise TrimError(f"{where}: code {code} is outside {CODE_MIN}..{CODE_MAX}")
+        if code in measured:
+            raise TrimError(f"{where}: code {code} is measured twice")
+
+        # Check the voltage
+        value = read_value(f"{where}, code {code}", content[1])
+        if not VREF_MIN <= value <= VREF_MAX:
+            raise TrimError(f"{where}: VREF {value} V at code {code} is outside {VREF_MIN} to {VREF_MAX} V")
+        measured[code] = value
+
+    if not measured:
+        raise TrimError(f"{path}: holds no measurement")
+    missing = [code for code in CODES if code not in measured]
+    if missing:
+        raise TrimError(f"{path}: no measurement for codes {missing}")
+    return measured
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m tagref.trim MEASUREMENTS", file=sys.stderr)
+        print("MEASUREMENTS holds one line a code: the code (-16 to 15) and VREF in volts at 27 C and 2.3 V", file=sys.stderr)
+        return 2
+    try:
+        measured = read_measurement_file(argv[0])
+        code = select_code(measured)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    pins = code_to_pins(code)
+    print(f"code = {code}")
+    print(f"vref_v = {measured[code]:.6f}")
+    print("pins = " + " ".join(f"{name}={level}" for name, level in zip(PIN_NAMES, pins)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

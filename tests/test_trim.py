@@ -1,13 +1,16 @@
 # Trim selection tests
 
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from tagref.trim import TrimError, code_to_pins, parse_measurements, pins_to_code, select_code
+from tagref.trim import TrimError, code_to_pins, parse_measurements, pins_to_code, read_measurement_file, select_code
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
 CODES = range(-16, 16)
 
 
@@ -233,3 +236,64 @@ def test_parse_returns_incomplete_ladder():
 def test_parse_bad_lines_raise(text):
     with pytest.raises(TrimError):
         parse_measurements(text)
+
+
+# Production trim command
+
+TRIM_FILES = CASES / "trim_files"
+
+
+def run_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "tagref.trim", *arguments], capture_output=True, text=True, cwd=ROOT)
+
+
+@pytest.mark.parametrize("name", ["good.txt", "good_shuffled.txt"])
+def test_command_picks_known_code(name):
+    result = run_command(str(TRIM_FILES / name))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["code = -3", "vref_v = 0.598400", "pins = TRIM4=1 TRIM3=1 TRIM2=1 TRIM1=0 TRIM0=1"]
+
+
+def test_command_reads_every_code():
+    measured = read_measurement_file(TRIM_FILES / "good.txt")
+    assert sorted(measured) == list(CODES)
+    assert measured[-16] == pytest.approx(0.5477)
+    assert measured[15] == pytest.approx(0.6686)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("missing_code.txt", "no measurement for codes [5]"),
+        ("repeated_code.txt", "code -2 is measured twice"),
+        ("garbled_value.txt", "'0.6x7400' is not a number"),
+        ("garbled_code.txt", "code '2.5' is not an integer"),
+        ("extra_field.txt", "expected a code and a voltage"),
+        ("code_out_of_range.txt", "code 16 is outside -16..15"),
+        ("vref_out_of_range.txt", "VREF 1.2 V at code -16 is outside"),
+        ("not_finite.txt", "'nan' is not finite"),
+        ("empty.txt", "holds no measurement"),
+        ("no_such_file.txt", "cannot read"),
+    ],
+)
+def test_command_stops_on_bad_file(name, message):
+    result = run_command(str(TRIM_FILES / name))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert message in result.stderr
+    assert result.stderr.startswith("trim: ")
+
+
+def test_command_needs_one_file():
+    assert run_command().returncode == 2
+    assert run_command("a.txt", "b.txt").returncode == 2
+
+
+def test_committed_files_match_generator(tmp_path):
+    # Regenerate into a scratch folder and compare
+    source = (CASES / "make_trim_files.py").read_text()
+    scratch = tmp_path / "make_trim_files.py"
+    scratch.write_text(source)
+    subprocess.run([sys.executable, str(scratch)], check=True, cwd=tmp_path)
+    for path in sorted((tmp_path / "trim_files").iterdir()):
+        assert path.read_text() == (TRIM_FILES / path.name).read_text(), path.name

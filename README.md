@@ -146,3 +146,15 @@ picks the code nearest 0.600 V. An exact tie goes to the code whose output is lo
 or unreadable measurement stops it with an error. The trim bench runs it on the simulated macro at
 every corner and mismatch sample, in one ngspice session for the 32 operating points, then sweeps
 0 to 70 C at 1.6, 2.3 and 3.0 V at the chosen code.
+
+On the tester, the same selection runs as a command on a plain file of the 32 readings, one line a
+code with the code (−16 to 15) and VREF in volts, `#` starting a comment:
+
+```
+python -m tagref.trim MEASUREMENTS
+```
+
+It prints the chosen code, its reading and the pin levels (for example `pins = TRIM4=1 TRIM3=1
+TRIM2=1 TRIM1=0 TRIM0=1` for code −3). A missing, repeated or garbled line, a code outside −16 to
+15, or a reading outside 0.3 to 0.9 V (an open or shorted contact) stops it with a message and
+exit status 1. tests/cases/trim_files/ holds a clean file and one file for each of those faults.
