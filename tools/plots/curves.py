@@ -48,23 +48,21 @@ def corner_settings():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def corner_name(corner, conditions=False):
+def corner_text(corner, temp=True, vdd=True):
     # Add the process and the passive corner where the corner's name does not give them
     settings = corner_settings()[corner]
     parts = [settings["process"]] if settings["process"] != corner else []
     if "res" in settings:
         parts.append(settings["res"])
-    if conditions:
-        parts += [f"{settings['temp']} C", f"{settings['vdd']:.1f} V"]
+    if temp:
+        parts.append(f"{settings['temp']} C")
+    if vdd:
+        parts.append(f"{settings['vdd']:.1f} V")
     return f"{corner} ({', '.join(parts)})" if parts else corner
 
 
 def process_text(corner):
-    return corner_name(corner)
-
-
-def corner_text(corner):
-    return corner_name(corner, conditions=True)
+    return corner_text(corner, temp=False, vdd=False)
 
 
 def command(bench, extra=()):
