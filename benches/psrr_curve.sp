@@ -1,0 +1,36 @@
+* tagref supply rejection over frequency
+
+.include ../spice/tagref_startup.spice
+.include ../spice/tagref_core.spice
+.include ../spice/tagref_trim.spice
+.include ../spice/tagref_filter.spice
+.include ../spice/tagref.spice
+
+* Supply ripple through the rectifier's output impedance
+Vsup sup 0 dc {vdd} ac 1
+Rsup sup vdd 10
+
+* Macro at the centre code, trim pins undriven
+Xdut vdd 0 vref ibias trim4 trim3 trim2 trim1 trim0 tagref
+
+* Next stage: 0.5 pF of hv gate on VREF with no DC path, a diode-connected input on IBIAS
+XMgate 0 vref 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+Vib ibias ib 0
+XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.control
+save v(vref) i(vib)
+op
+let core_na = i(vib)*1e9
+echo "core_na = $&core_na"
+
+* Write the rejection as a positive figure in dB
+ac dec 20 10 100meg
+let psrr_db = -vdb(vref)
+set wr_singlescale
+wrdata psrr_curve.txt psrr_db
+meas ac gain_1m find vdb(vref) at=1meg
+let psrr_1m = -gain_1m
+echo "psrr_1mhz_db = $&psrr_1m"
+.endc
+.end
