@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: install sim brownout mismatch test unit layout png signoff pending clean
+.PHONY: install sim brownout mismatch test unit layout png plots signoff pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
@@ -28,6 +28,13 @@ layout:
 
 png: layout
 	$(PYTHON_EXE) layout/png.py
+
+plots: layout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[plots]'
+	$(PYTHON) -m tools.plots.trim
+	$(PYTHON) -m tools.plots.supply
+	$(PYTHON) -m tools.plots.startup
+	$(PYTHON) -m tools.plots.psrr
 
 signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

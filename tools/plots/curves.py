@@ -14,6 +14,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image
 
+from tagref.session import NGSPICE_ERROR
+
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "benches/plots.toml"
 LIMITS = ROOT / "signoff" / "tagref.limits.toml"
@@ -77,8 +79,11 @@ def simulate(bench, extra=()):
     words = command(bench, extra)
     report(f"running {' '.join(words)}")
     done = subprocess.run(words, cwd=ROOT)
+
+    # A missed row also ends signoff sim with an error, as tc does on the trim bench, so rely on
+    # the files of each run instead, which the emptied run folder cannot hold from an older run
     if done.returncode != 0:
-        sys.exit(f"plots: {bench} failed with exit code {done.returncode}")
+        report(f"signoff sim exited with {done.returncode}, so each corner's files are checked")
     return RUNS / bench / "spec" / bench
 
 
@@ -94,9 +99,19 @@ def design_commit():
     return commit + (" with local changes" if changed.stdout.strip() else "")
 
 
-def read_columns(path):
+def read_text(path):
     if not path.exists():
         sys.exit(f"plots: {path} is missing, so its run failed")
+    return path.read_text(errors="replace")
+
+
+def read_columns(path):
+    read_text(path)
+
+    # Refuse curves from a run that ngspice voided
+    for line in read_text(path.parent / "run.log").splitlines():
+        if NGSPICE_ERROR.search(line):
+            sys.exit(f"plots: {path.parent / 'run.log'} holds an ngspice error: {line.strip()}")
     data = np.loadtxt(path, ndmin=2)
     if not np.all(np.isfinite(data)):
         sys.exit(f"plots: {path} holds a value that is not finite")

@@ -13,7 +13,10 @@ def main():
     for corner in CORNERS:
         data = read_columns(folder / corner / "psrr_curve.txt")
         axes.semilogx(data[:, 0], data[:, 1], color=COLOURS[corner], label=corner_text(corner))
-        report(f"{corner}: {data[:, 1].min():.1f} dB at worst")
+        lowest = data[:, 1].argmin()
+        report(f"{corner}: lowest {data[lowest, 1]:.1f} dB at {data[lowest, 0] / 1e3:.0f} kHz")
+
+    # Mark the limit of the psrr row
     axes.axhline(LIMIT_DB, color="#888888", linewidth=0.6)
     axes.axvline(1e6, color="#888888", linewidth=0.6)
     axes.text(1.1e6, LIMIT_DB + 1, f"limit {LIMIT_DB} dB at 1 MHz", fontsize=7, color="#555555")

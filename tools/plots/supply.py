@@ -30,6 +30,7 @@ def main():
         change = (down[inside, 1].max() - down[inside, 1].min()) * 1e3
         report(f"{corner}: VREF moves {change:.2f} mV from {LOW} to {HIGH} V")
 
+    # Key the sweep directions and shade the operating range
     whole.plot([], [], "-", color="#555555", label="swept down from 3.0 V")
     whole.plot([], [], "--", color="#555555", linewidth=0.9, label="swept up from 0 V")
     whole.axvspan(LOW, HIGH, color="#eeeeee", zorder=0)

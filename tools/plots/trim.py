@@ -9,7 +9,7 @@ import numpy as np
 from tagref.trim import CODES, parse_measurements, select_code
 from tagref.trim_bench import NOMINAL, SUPPLIES, TEMPERATURES, TRIM_TEMP, TRIM_VDD, parse_sweep, sweep_figures
 
-from tools.plots.curves import COLOURS, CORNERS, new_figure, process_text, report, run_text, save, simulate
+from tools.plots.curves import COLOURS, CORNERS, new_figure, process_text, read_text, report, run_text, save, simulate
 
 BENCH = "trim"
 EXTRA = ("--samples", "0")
@@ -18,14 +18,14 @@ STYLES = {1.6: ":", 2.3: "-", 3.0: "--"}
 
 def read_corner(folder):
     # Take the 32 codes that the search measured and the chosen code's sweep
-    ladder = parse_measurements((folder / "search.log").read_text(errors="replace"))
+    ladder = parse_measurements(read_text(folder / "search.log"))
     code = select_code(ladder)
 
     # Check the choice against the code that the bench printed
-    printed = re.search(r"^code = (-?\d+)", (folder / "command.log").read_text(), re.M)
+    printed = re.search(r"^code = (-?\d+)", read_text(folder / "command.log"), re.M)
     if printed is None or int(printed.group(1)) != code:
         sys.exit(f"plots: {folder} chose another code than select_code ({code})")
-    sweep = parse_sweep((folder / "sweep.txt").read_text())
+    sweep = parse_sweep(read_text(folder / "sweep.txt"))
     return ladder, code, sweep
 
 
