@@ -159,11 +159,11 @@ Runs too long for CI are make targets, and their results are in doc/notes.md:
 |---|---|
 | spice/ | one leaf a file (tagref_startup, tagref_core, tagref_trim, tagref_filter) and the top level tagref |
 | layout/ | the KLayout script that draws tagref_core, and its picture script |
-| benches/ | ngspice decks, one a bench, and the configuration of the runs outside CI |
+| benches/ | ngspice decks, one a bench, and the configurations of the runs and curves outside CI |
 | tagref/ | the production trim selection and the command benches (trim, loop, stress) |
 | signoff/ | the sign-off configurations (tagref, and tagref_core for the drawn core), the copy of the locked limits and the pending list |
-| doc/ | the design review, the design notes, the TC attempts and the layout picture |
-| tools/ | the generator of the results table above |
+| doc/ | the design review, the design notes, the TC attempts, the layout picture and the curves |
+| tools/ | the generator of the results table above, and the curve scripts in tools/plots |
 
 ## Trim
 
