@@ -11,7 +11,6 @@ from tagref.measure import MeasureError, parse_figures
 from tagref.model_fit import (
     LN8,
     FitError,
-    drift_factor,
     element_voltage,
     fit_drift,
     fit_element,
@@ -58,7 +57,7 @@ def sweep_values(start, stop, step):
 
 
 class Core:
-    """The nets and chains of the core that the pieces are cut from."""
+    # The nets and chains of the core that the pieces are cut from
 
     def __init__(self, netlist_text):
         self.ports, self.devices = read_cell(netlist_text, CORE)
@@ -237,6 +236,8 @@ def piece_results(folder, strips, switch_units):
     if not np.allclose(bias[:, 0], np.tile(supplies, len(temps)), atol=1e-6):
         raise MeasureError("bias.txt is not a supply sweep inside temperature")
     shape = (len(temps), len(supplies))
+    if np.any(bias[:, 4:] >= 0):
+        raise MeasureError("a switch piece carries no current or carries it backwards")
     results = {
         "temps": temps,
         "supplies": supplies,
@@ -286,12 +287,12 @@ def fit_parameters(results, vdd_ref):
     reference_supply = supplies.index(round(vdd_ref, 6))
     params = {"vdd_ref": vdd_ref}
 
-    # Drift of each resistor kind, from every strip of that kind
+    # Fit the drift of each resistor kind to every strip of that kind
     for kind in ("rhigh", "rppd"):
         strips = [values for node, values in results["strips"].items() if node.endswith(kind)]
         _, params[f"{kind}_tc1"], params[f"{kind}_tc2"] = fit_drift(temps, np.sum(strips, axis=0), kind)
 
-    # Values and rhigh shares at 27 C
+    # Take the values and rhigh shares at 27 C
     for name, chain in (("rs", "summing"), ("rc", "core")):
         whole = fit_drift(temps, resistance(results, chain), chain)[0]
         high = fit_drift(temps, resistance(results, chain, "rhigh"), chain)[0]
@@ -299,29 +300,29 @@ def fit_parameters(results, vdd_ref):
         params[f"{name}_rhigh"] = share(high, whole, chain)
     params["rdiv"] = fit_drift(temps, resistance(results, "upper") + resistance(results, "lower"), "divider")[0]
 
-    # Ladder unit and the size of each segment in units
+    # Size the ladder unit and each segment in units
     segments = {units: fit_drift(temps, resistance(results, f"segment{units}"), f"segment{units}")[0] for units in LADDER_UNITS}
     params["unit"] = sum(segments.values()) / sum(LADDER_UNITS)
     for units in LADDER_UNITS:
         params[f"n{units}"] = segments[units] / params["unit"]
 
-    # Switch on-resistance per unit of its segment, at 27 C and the reference supply
+    # Scale the switch on-resistance per unit of its segment, at 27 C and the reference supply
     on = {units: fit_drift(temps, results["switch_resistance"][units][:, reference_supply], f"switch{units}")[0] for units in LADDER_UNITS}
     params["rsw"] = sum(on[units] * params[f"n{units}"] for units in LADDER_UNITS) / sum(params[f"n{units}"] ** 2 for units in LADDER_UNITS)
 
-    # Core: I·R_C against U_T·ln 8
+    # Weigh the core's I·R_C against U_T·ln 8
     current = results["summing_current"][:, reference_supply]
     core = current * resistance(results, "core") / (thermal_voltage(temps) * LN8)
     params["kcore"], params["kcore_tc1"], params["kcore_tc2"] = fit_drift(temps, core, "core")
 
-    # Element: VGS of M_S near the operating current, and the multiplier
+    # Fit VGS of M_S near the operating current, and the multiplier
     rows = len(temps) * len(results["currents"])
     device = results["device"]
     operating = np.array([interpolate_log(current[index], results["currents"], device[index]) for index in range(len(temps))])
     params |= fit_element(np.repeat(temps, len(results["currents"])), device.reshape(rows), results["gate"].reshape(rows), np.repeat(operating, len(results["currents"])))
     params["mult"] = fit_ratio(results["element"].reshape(rows), results["gate"].reshape(rows), "multiplier")
 
-    # Line regulation, from the pieces added up at code 0 over every supply
+    # Take the line regulation from the pieces added up at code 0 over every supply
     x, y, groups = [], [], []
     for temp_index in range(len(temps)):
         for supply_index, supply in enumerate(results["supplies"]):
@@ -330,7 +331,7 @@ def fit_parameters(results, vdd_ref):
             groups.append(temp_index)
     params["line"] = fit_slope(x, y, groups, "line")
 
-    # Output resistance at 27 C and code 0, the element's share taken from the model's own equations
+    # Add up the output resistance at 27 C and code 0, the element's share from the model's own equations
     nominal = float(np.interp(27.0, temps, current))
     step = 1e-3 * nominal
     element_r = (element_voltage(params, 27.0, nominal + step) - element_voltage(params, 27.0, nominal - step)) / (2 * step)
@@ -403,7 +404,7 @@ def model_deck(osdi, params, vdig):
     lines = ["* tagref Verilog-A model for the comparison", "", "Vvdd vdd 0 2.3"]
     for pin in PINS:
         lines += [f"Vdrive_{pin} drive_{pin} 0 0", f"Rdrive_{pin} drive_{pin} {pin} 1k"]
-    lines += [f"Ndut vdd 0 vref trim4 trim3 trim2 trim1 trim0 tagref_model", f".model tagref_model tagref {values}", ""]
+    lines += ["Ndut vdd 0 vref trim4 trim3 trim2 trim1 trim0 tagref_model", f".model tagref_model tagref {values}", ""]
     control = comparison_control(vdig, [])
     control.insert(1, f"pre_osdi {osdi}")
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
