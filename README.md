@@ -55,8 +55,8 @@ The figures below come from the CI run named under the table, on the kit's corne
 27 C), slow (ss, wcs, 1.6 V, 0 C) and fast (ff, bcs, 3.0 V, 70 C), with 30 fixed-seed mismatch
 samples where a row asks for them. tagref_core is simulated as extracted from its layout
 (capacitance only), and the other leaves as schematics with junction areas and estimated wire
-loads. No figure comes from a model yet. Rows that are not met stand in signoff/pending with
-their reasons. The rows stress, restart_zero, restart_dip, restart_brownout and ibias_core are the
+loads. Every row but model_agreement judges the transistor netlist, and model_agreement compares
+the Verilog-A model with it. Rows that are not met stand in signoff/pending with their reasons. The rows stress, restart_zero, restart_dip, restart_brownout and ibias_core are the
 project's own.
 
 Every row but tc is met at every corner. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
@@ -104,8 +104,8 @@ and the main curves (`make plots`).
 
 ## Using it
 
-You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the kit's OSDI models, KLayout,
-Magic and netgen, Python 3.11 and the `signoff` command, which is the project's sign-off.
+You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the kit's OSDI models, OpenVAF,
+KLayout, Magic and netgen, Python 3.11 and the `signoff` command, which is the project's sign-off.
 `signoff run` prints a verdict as its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -140,7 +140,8 @@ Runs too long for CI are make targets, and their results are in doc/notes.md:
 | spice/ | one leaf a file (tagref_startup, tagref_core, tagref_trim, tagref_filter) and the top level tagref |
 | layout/ | the KLayout script that draws tagref_core, and its picture script |
 | benches/ | ngspice decks, one a bench, and the configurations of the runs and curves outside CI |
-| tagref/ | the production trim selection and the command benches (trim, loop, stress) |
+| model/ | the Verilog-A model of the macro |
+| tagref/ | the production trim selection and command, the command benches (trim, loop, stress, model) and the model's fits |
 | signoff/ | the sign-off configurations (tagref, and tagref_core for the drawn core), the copy of the locked limits and the pending list |
 | doc/ | the design review, the design notes, the TC attempts, the layout picture and the curves |
 | tools/ | the generator of the results table above, and the curve scripts in tools/plots |
@@ -164,3 +165,74 @@ It prints the chosen code, its reading and the pin levels (for example `pins = T
 TRIM2=1 TRIM1=0 TRIM0=1` for code −3). A missing, repeated or garbled line, a code outside −16 to
 15, or a reading outside 0.3 to 0.9 V (an open or shorted contact) stops it with a message and
 exit status 1. tests/cases/trim_files/ holds a clean file and one file for each of those faults.
+
+## Model
+
+model/tagref.va is a Verilog-A model of VREF for system simulation. It compiles with OpenVAF into
+an OSDI library that ngspice loads with `pre_osdi` in its control section, and it holds only
+continuous-time statements, so it serves in DC, AC and transient runs. It has no IBIAS pin and
+draws no supply current.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | VDD enters only through the line regulation |
+| VREF | output | the reference behind the output resistance rout |
+| TRIM4 to TRIM0 | input | high above vpin (0.6 V), through a tanh 20 mV wide, each pulled down by 1 GΩ |
+
+The model follows the principle of the design. The core current is I = k_core(T)·U_T·ln 8 / R_C(T),
+and the summing element is the VGS multiplier, which holds m·VGS(M_S) while its divider R_A + R_B
+takes its share of I ahead of M_S. Then
+
+VREF = m·VGS(T, I_MS) + I·(R_S(T) + R_ladder(T, code) + R_switches(code)) + line·(VDD − vdd_ref)
+
+with VGS = vgs0 + vgs_tc1·ΔT + vgs_tc2·ΔT² + n·U_T·ln(I_MS / 100 nA) and ΔT = T − 27 C. R_S and
+R_C are each their value at 27 C times their mix of rhigh and rppd, and each kind drifts by its
+own first- and second-order coefficients. The ladder is in R_C's mix, as the design keeps it. The
+segments of n16 to n1 units are in circuit while their switches are off, and a switch that is on
+adds rsw for each unit of its segment. A DC load current at VREF lowers it by the current times
+rout.
+
+| Parameter | Meaning | tt | slow | fast |
+|---|---|---|---|---|
+| vgs0 | VGS of M_S at 27 C and 100 nA (V) | 0.12809 | 0.15268 | 0.10399 |
+| vgs_tc1, vgs_tc2 | its slope (V/K) and curvature (V/K²) | −0.807e-3, −0.639e-6 | −0.809e-3, −0.642e-6 | −0.804e-3, −0.586e-6 |
+| slope | slope factor n of M_S | 1.359 | 1.346 | 1.370 |
+| mult, rdiv | multiplier m and R_A + R_B (Ω) | 1.7752, 15.56e6 | 1.7751, 19.45e6 | 1.7754, 11.68e6 |
+| kcore, kcore_tc1, kcore_tc2 | I·R_C in units of U_T·ln 8, and its drift | 1.2132, 0.160e-3, 1.39e-6 | 1.2036, 0.142e-3, 1.23e-6 | 1.2245, 0.188e-3, 1.61e-6 |
+| rs, rs_rhigh | R_S (Ω) and its rhigh share by value | 3.271e6, 0.2758 | 3.733e6, 0.3021 | 2.810e6, 0.2410 |
+| rc, rc_rhigh | R_C (Ω) and its rhigh share by value | 666.6e3, 0.0529 | 738.2e3, 0.0596 | 595.0e3, 0.0446 |
+| rhigh_tc1, rhigh_tc2 | rhigh drift (1/K, 1/K²) | −2.300e-3, 2.10e-6 | −2.300e-3, 2.10e-6 | −2.300e-3, 2.10e-6 |
+| rppd_tc1, rppd_tc2 | rppd drift (1/K, 1/K²) | 0.166e-3, 0.40e-6 | 0.166e-3, 0.40e-6 | 0.165e-3, 0.40e-6 |
+| unit, n16 to n1 | ladder unit (Ω) and the segments in units | 40.24e3, 16.00 to 1.00 | 44.54e3, 16.00 to 1.00 | 35.94e3, 16.00 to 1.00 |
+| rsw | switch on-resistance per unit of its segment (Ω) | 29.2 | 31.6 | 27.0 |
+| line, vdd_ref | line regulation (V/V) about vdd_ref (V) | 0.287e-3, 2.3 | 0.279e-3, 2.3 | 0.330e-3, 2.3 |
+| rout | output resistance at 27 C and code 0 (Ω) | 4.62e6 | 5.24e6 | 4.01e6 |
+
+The model bench (`signoff sim signoff/tagref.toml model --corner NAME`) fits every parameter at the
+run's corner from pieces cut out of the simulated netlist, with tagref_core as extracted from its
+layout, and never from the macro that it compares the model with. It simulates the pieces in one
+ngspice session:
+
+| Piece | Contents | Gives |
+|---|---|---|
+| core bias | tagref_core less R_S, the ladder and the element, with tagref_startup, the summing copy into 0.6 V; 0 to 70 C, 1.6 to 3.0 V | kcore and its drift, with R_C |
+| element | M_S, R_A and R_B fed 40 to 180 nA; 0 to 70 C | vgs0, its drift, slope, mult |
+| strips | the rhigh and the rppd strips of each chain apart, at 100 nA; 0 to 70 C | every resistor value, share and drift |
+| switches | the five ladder switches of tagref_trim, their gates at VDD | rsw |
+
+VGS is fitted within about ±10 % of the operating current of M_S at each temperature, where the
+model is used. The line coefficient is the slope against VDD of the pieces added up at code 0.
+The bench then runs the macro and the model at all 32 codes over 0 to 70 C (10 C steps) and 1.6,
+2.3 and 3.0 V, and prints error_mv, the largest difference between them, with fit_mv (the model
+against the pieces added up), core_min_na (the smallest core current of the macro run) and every
+parameter. A simulation that fails, a table that cannot be read, a piece whose core does not run
+or a fit that its data cannot decide stops the bench with a non-zero exit.
+
+| Corner | error_mv | fit_mv | Worst point |
+|---|---|---|---|
+| tt | 0.128 | 0.150 | code 15, 70 C, 3.0 V |
+| slow | 0.117 | 0.101 | code 15, 20 C, 1.6 V |
+| fast | 0.301 | 0.320 | code 15, 70 C, 3.0 V |
+
+The parameters and errors above come from `signoff sim signoff/tagref.toml model --corner
+tt,slow,fast -j 1` on commit b551c7f, which took 82 s a corner on one core.

@@ -301,6 +301,27 @@ the spread and trim benches (`--samples 0`), to record what a leaky gate does:
 The lv gate's leakage, 0.15 to 1.2 nA, flows through R_S and the ladder, so it also shortens the
 trim span below the 120 mV limit at tt and fast. The pin table therefore asks for hv gates only.
 
+## Model pieces and the planted fault
+
+The model bench finds its pieces in the simulated netlist by following the strip chains between
+named nets (VREF, T5 to T0, the gate net of M_S and the source net of M2), so a change of the
+netlist, schematic or extracted, reaches the fitted parameters. The model's rout, which the bench
+adds up from the pieces, is 4.62, 5.24 and 4.01 MΩ at tt, slow and fast, the same as the spread
+bench's shift for 1 nA of load above.
+
+VGS of M_S is fitted with a Gaussian weight of ±10 % about the operating current at each
+temperature. On the tt pieces, a fit of the whole 40 to 180 nA grid without the weight was 0.86 mV
+off along the operating currents, against 0.05 mV with it (the piece tables of a tt run, fitted in a
+scratch script).
+
+The planted fault tests/faults/core_resistor_swap.patch swaps the lengths of R_C's rhigh head and
+rppd part strip. It was applied to a scratch copy of the project and built with `make layout`. Then
+`signoff sim signoff/tagref.toml function --corner tt,slow,fast -j 1` gave VREF = 0.548, 0.586 and
+0.515 V, so the row function_corners (at least 0.54 V) fails at fast, and
+`signoff sim signoff/tagref.toml model --corner tt -j 1` printed rc = 742.2 kΩ and rc_rhigh = 0.168
+against 666.6 kΩ and 0.053 without the fault. Its error_mv rose from 0.13 to 1.64 mV at code 15,
+because the model keeps the ladder in R_C's mix while the fault leaves the ladder at 5 % rhigh.
+
 ## Brown-out sweep
 
 `make brownout` drops the rail from its corner value to a depth of 0 to 1.5 V in 0.1 V steps for
