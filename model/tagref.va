@@ -52,7 +52,7 @@ module tagref(VDD, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real pin_width = 0.02 from (0:inf);
     parameter real rpin = 1e9 from (0:inf);
 
-    real dt, ut, high, low, core, current, ladder, switches, summing;
+    real dt, ut, high, low, core, ptat, current, ladder, switches, summing;
     real divider, element, vgs, device, inside16, inside8, inside4, inside2, inside1, vint;
     integer pass;
 
@@ -66,7 +66,8 @@ module tagref(VDD, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
 
         // Core current from the pair's ΔVGS across R_C
         core = rc * (rc_rhigh * high + (1 - rc_rhigh) * low);
-        current = kcore * (1 + kcore_tc1 * dt + kcore_tc2 * dt * dt) * ut * ln(8.0) / core;
+        ptat = kcore * (1 + kcore_tc1 * dt + kcore_tc2 * dt * dt) * ut * ln(8.0);
+        current = ptat / core;
 
         // Read the pins, TRIM4 as the sign bit
         inside16 = 0.5 * (1 - tanh((V(TRIM4, VSS) - vpin) / pin_width));
@@ -90,8 +91,8 @@ module tagref(VDD, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
             element = mult * vgs;
         end
 
-        // Drive VREF through the output resistance
-        vint = element + current * (summing + ladder + switches) + line * (V(VDD, VSS) - vdd_ref);
+        // Add the PTAT part, (R_S/R_C)·U_T·ln 8 with the ladder in R_S, and drive VREF through rout
+        vint = element + (summing + ladder + switches) / core * ptat + line * (V(VDD, VSS) - vdd_ref);
         I(VREF, VSS) <+ (V(VREF, VSS) - vint) / rout;
 
         // Pull each pin down weakly, so that an open pin reads low
