@@ -235,4 +235,4 @@ or a fit that its data cannot decide stops the bench with a non-zero exit.
 | fast | 0.301 | 0.320 | code 15, 70 C, 3.0 V |
 
 The parameters and errors above come from `signoff sim signoff/tagref.toml model --corner
-tt,slow,fast -j 1` on commit 6c7e32e, which took 79 s a corner on one core.
+tt,slow,fast -j 1` on commit 6fe8844, which took 79 s a corner on one core.
