@@ -98,6 +98,17 @@ MEASUREMENTS holds one line a code, the code and VREF in volts. The command prin
 and its pin levels, and stops with exit status 1 on a missing, repeated, garbled or out-of-range
 reading.
 
+## Model
+
+model/tagref.va is a Verilog-A model of VREF against temperature, supply and trim code for system
+simulation (pins VDD, VSS, VREF and TRIM4 to TRIM0; no IBIAS pin and no supply current). It
+compiles with OpenVAF and holds only continuous-time statements. Its parameters are fitted at each
+corner from simulations of pieces of the netlist (the core bias, the summing element, the resistor
+strips and the ladder switches), never from the macro, and the README lists them. Over 0 to 70 C,
+1.6 to 3.0 V and all 32 codes it stays within 0.13 mV (tt), 0.12 mV (slow) and 0.30 mV (fast) of
+the macro with the extracted core (`signoff sim signoff/tagref.toml model --corner tt,slow,fast`,
+row model_agreement).
+
 ## Characteristics
 
 Corners: tt (tt devices and passives, 2.3 V, 27 C), slow (ss devices, wcs passives, 1.6 V, 0 C)
