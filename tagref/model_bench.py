@@ -399,12 +399,17 @@ def macro_deck(header, netlist, vdig):
     return "\n".join(lines + body + ["print core_min_na", ".endc", ".end"]) + "\n"
 
 
-def model_deck(osdi, params, vdig):
+def model_circuit(params):
+    # Drive the model's pins as the macro's, through 1 kOhm each
     values = " ".join(f"{name}={params[name]:.10g}" for name in PARAMETERS)
-    lines = ["* tagref Verilog-A model for the comparison", "", "Vvdd vdd 0 2.3"]
+    lines = ["Vvdd vdd 0 2.3"]
     for pin in PINS:
         lines += [f"Vdrive_{pin} drive_{pin} 0 0", f"Rdrive_{pin} drive_{pin} {pin} 1k"]
-    lines += ["Ndut vdd 0 vref trim4 trim3 trim2 trim1 trim0 tagref_model", f".model tagref_model tagref {values}", ""]
+    return lines + ["Ndut vdd 0 vref trim4 trim3 trim2 trim1 trim0 tagref_model", f".model tagref_model tagref {values}", ""]
+
+
+def model_deck(osdi, params, vdig):
+    lines = ["* tagref Verilog-A model for the comparison", "", *model_circuit(params)]
     control = comparison_control(vdig, [])
     control.insert(1, f"pre_osdi {osdi}")
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
@@ -430,6 +435,28 @@ def compile_model(folder):
     return target
 
 
+def fit_from_pieces(header, netlist, folder, bench="model"):
+    # Cut the pieces out of the netlist and simulate them in one session
+    text = Path(netlist).read_text()
+    core = Core(text)
+    switches = switch_devices(text)
+    deck, strips = piece_deck(header, netlist, core, switches)
+    session_report(bench, f"simulating the pieces: core bias, element, {len(strips)} strip groups and {len(switches)} switches")
+    for name in ("bias.txt", "strips.txt", "element.txt"):
+        (folder / name).unlink(missing_ok=True)
+    piece_text = run_ngspice(folder, "pieces", deck, bench)
+    piece_core = parse_figures(piece_text, "core_min_na")["core_min_na"]
+    if piece_core < RUNNING_NA:
+        raise BenchError(f"the core bias piece carries {piece_core:.3g} nA, so it is not running")
+    results = piece_results(folder, strips, list(switches))
+
+    # Fit the model and compare it with the pieces added up
+    params = fit_parameters(results, vdd_ref=2.3)
+    fit_mv = blocks_error_mv(results, params)
+    session_report(bench, f"model against the pieces added up: {fit_mv:.3f} mV at most")
+    return params, fit_mv
+
+
 def main():
     try:
         header, netlist, folder = signoff_environment()
@@ -449,24 +476,9 @@ def main():
         report(f"compiling {MODEL_SOURCE.name}")
         osdi = compile_model(folder)
 
-        # Cut the pieces out of the netlist and simulate them
-        text = netlist.read_text()
-        core = Core(text)
-        switches = switch_devices(text)
-        deck, strips = piece_deck(header, netlist, core, switches)
-        report(f"simulating the pieces: core bias, element, {len(strips)} strip groups and {len(switches)} switches")
-        for name in ("bias.txt", "strips.txt", "element.txt", "vref.txt"):
-            (folder / name).unlink(missing_ok=True)
-        piece_text = run_ngspice(folder, "pieces", deck, "model")
-        piece_core = parse_figures(piece_text, "core_min_na")["core_min_na"]
-        if piece_core < RUNNING_NA:
-            raise BenchError(f"the core bias piece carries {piece_core:.3g} nA, so it is not running")
-        results = piece_results(folder, strips, list(switches))
-
-        # Fit the model to the pieces
-        params = fit_parameters(results, vdd_ref=2.3)
-        fit_mv = blocks_error_mv(results, params)
-        report(f"model against the pieces added up: {fit_mv:.3f} mV at most")
+        # Fit the model to pieces of the netlist
+        params, fit_mv = fit_from_pieces(header, netlist, folder)
+        (folder / "vref.txt").unlink(missing_ok=True)
 
         # Run the macro at every code
         report(f"simulating the macro at {len(CODES)} codes")
