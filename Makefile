@@ -3,8 +3,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+RECORD_CORNERS := tt,slow,fast,slow_hot,fast_low,fast_cold,ss_bcs,ff_wcs,sf_low,fs_low
+RECORDS := build/signoff/design.sim.model_records
+RECORD_SAMPLES ?= 300
 
-.PHONY: install sim brownout mismatch test unit layout png plots signoff pending clean
+.PHONY: install sim brownout mismatch records records-mismatch test unit layout png plots signoff pending clean
 
 install:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
@@ -19,6 +22,14 @@ brownout: layout
 mismatch: layout
 	signoff sim signoff/tagref.toml bias --samples 300
 	signoff sim signoff/tagref.toml trim --samples 300
+
+records: layout
+	signoff sim benches/design.toml model_records --corner $(RECORD_CORNERS) --samples 0 -j 3 --out $(RECORDS); \
+	status=$$?; $(PYTHON) -m tagref.records_summary $(RECORDS)/spec/model_records && exit $$status
+
+records-mismatch: layout
+	signoff sim benches/design.toml model_records --corner tt,slow,fast --samples $(RECORD_SAMPLES) -j 3 --out $(RECORDS)_mismatch; \
+	status=$$?; $(PYTHON) -m tagref.records_summary $(RECORDS)_mismatch/spec/model_records && exit $$status
 
 unit: install
 	$(PYTHON) -m pytest -q
