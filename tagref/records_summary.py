@@ -16,6 +16,7 @@ SAMPLE = re.compile(r"(.+)_sample_(\d+)")
 # Rows of the specification that the records are held against, by figure
 ROWS = {"vref_min_v": "vref_low", "vref_max_v": "vref_high", "step_mv": "trim_step", "span_mv": "trim_span", "tc_ppm": "tc"}
 END_CODES = (-16, 15)
+SIGNED_OFF = ("tt", "slow", "fast")
 
 
 def read_limits(path=LIMITS):
@@ -139,7 +140,8 @@ def main(argv=None):
         return 1
 
     # Print the tables, then every miss and every run that gave no figures
-    summaries = {corner: corner_summary(items, limits) for corner, items in runs.items()}
+    order = sorted(runs, key=lambda corner: (SIGNED_OFF.index(corner) if corner in SIGNED_OFF else len(SIGNED_OFF), corner))
+    summaries = {corner: corner_summary(runs[corner], limits) for corner in order}
     if summaries:
         print(tables(summaries))
     for corner, item in summaries.items():
