@@ -129,6 +129,8 @@ Runs too long for CI are make targets, and their results are in doc/notes.md:
 |---|---|
 | `make brownout` | the brown-out depth sweep, 0 to 1.5 V for 50 µs, at tt and slow |
 | `make mismatch` | the bias and trim benches with 300 fixed-seed samples at each corner |
+| `make records` | the model records: the fitted model's trim transfer, production trim and trimmed box on a fine grid, at tt, slow, fast and the seven crossing corners |
+| `make records-mismatch` | the model records with 300 fixed-seed samples at tt, slow and fast |
 | `make png` | the layout picture in doc/ |
 | `make plots` | the curves in doc/ (8 minutes on one core) |
 
@@ -141,7 +143,7 @@ Runs too long for CI are make targets, and their results are in doc/notes.md:
 | layout/ | the KLayout script that draws tagref_core, and its picture script |
 | benches/ | ngspice decks, one a bench, and the configurations of the runs and curves outside CI |
 | model/ | the Verilog-A model of the macro |
-| tagref/ | the production trim selection and command, the command benches (trim, loop, stress, model) and the model's fits |
+| tagref/ | the production trim selection and command, the command benches (trim, loop, stress, model, model_records), the model's fits and the summary of the model records |
 | signoff/ | the sign-off configurations (tagref, and tagref_core for the drawn core), the copy of the locked limits and the pending list |
 | doc/ | the design review, the design notes, the TC attempts, the layout picture and the curves |
 | tools/ | the generator of the results table above, and the curve scripts in tools/plots |
