@@ -371,3 +371,69 @@ with 300 samples were not run.
 
 Every slow sample meets vref_low and vref_high, the worst by only 0.09 mV. One sample needed the
 end code of the ladder, which shows how little reach the untrimmed spread and the mismatch leave.
+
+## Model records
+
+The model records run the fitted Verilog-A model, not the macro, over grids that are too fine or
+too many for CI. The bench model_records (benches/design.toml) fits the model at the run's corner
+from the pieces of the netlist exactly as the model bench does, with tagref_core as extracted from
+its layout, and then simulates only the compiled model in ngspice:
+
+1. VREF at 27 C and 2.3 V at each of the 32 codes. The bench writes this transfer to transfer.txt
+   in the run folder, in the file format of the production trim command, and prints the largest
+   step (step_mv) and the span (span_mv).
+2. The production selection (tagref.trim.select_code) on that file, then the chosen code over 0 to
+   70 C in 1 C steps and 1.6 to 3.0 V in 0.05 V steps (2059 points). The bench prints the code, the
+   lowest and highest trimmed VREF (vref_min_v, vref_max_v), tc_ppm as the row tc defines it (the
+   largest box TC of any one supply) and box_mv, the range over the whole grid.
+
+It also prints fit_mv (the model against the pieces added up) and vref_untrimmed_v (code 0), and
+names in its log where the trimmed box has its lowest and highest point. `python3 -m
+tagref.records_summary RUNS` makes the tables below from the run folders and lists, for each
+corner, the runs that miss a limit of the rows vref_low, vref_high, tc, trim_step and trim_span. A
+run that printed no figures is listed as failed, and the summary then exits with status 1.
+
+### Corners
+
+`make records` ran
+
+```
+signoff sim benches/design.toml model_records --corner tt,slow,fast,slow_hot,fast_low,fast_cold,ss_bcs,ff_wcs,sf_low,fs_low --samples 0 -j 3
+```
+
+on commit 5bd7920 in 22 s on 3 cores (about 5 s a corner on one core).
+
+| Corner | Untrimmed VREF | Largest step | Span | Code | Trimmed VREF (lowest, highest) | tc_ppm | box_mv | fit_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.5998 V | 3.940 mV | 122.0 mV | 0 | 0.59809 V (70 C, 1.6 V), 0.60026 V (2 C, 3.0 V) | 42.1 | 2.17 | 0.150 |
+| slow | 0.6428 V | 3.929 mV | 121.0 mV | −11 | 0.58969 V (70 C, 1.6 V), 0.60525 V (0 C, 3.0 V) | 361.4 | 15.57 | 0.101 |
+| fast | 0.5562 V | 3.982 mV | 123.2 mV | +11 | 0.59489 V (0 C, 1.6 V), 0.60813 V (70 C, 3.0 V) | 304.4 | 13.25 | 0.320 |
+| slow_hot | 0.6428 V | 3.929 mV | 121.0 mV | −11 | 0.58969 V (70 C, 1.6 V), 0.60525 V (0 C, 3.0 V) | 361.4 | 15.57 | 0.101 |
+| fast_low, fast_cold | 0.5562 V | 3.982 mV | 123.2 mV | +11 | 0.59489 V (0 C, 1.6 V), 0.60813 V (70 C, 3.0 V) | 304.4 | 13.25 | 0.320 |
+| ss_bcs | 0.6427 V | 4.024 mV | 124.5 mV | −11 | 0.59265 V (70 C, 1.6 V), 0.60177 V (0 C, 3.0 V) | 208.6 | 9.12 | 0.118 |
+| ff_wcs | 0.5558 V | 3.895 mV | 119.9 mV | +11 | 0.59566 V (0 C, 1.6 V), 0.60211 V (70 C, 3.0 V) | 140.4 | 6.45 | 0.512 |
+| sf_low | 0.6216 V | 3.949 mV | 122.3 mV | −5 | 0.59720 V (70 C, 1.6 V), 0.60415 V (0 C, 3.0 V) | 155.7 | 6.95 | 0.129 |
+| fs_low | 0.5782 V | 3.930 mV | 121.7 mV | +6 | 0.59974 V (0 C, 1.6 V), 0.60420 V (70 C, 3.0 V) | 96.3 | 4.46 | 0.211 |
+
+slow_hot gives exactly the figures of slow, and fast_low and fast_cold those of fast, because a
+crossing of that kind differs from its corner only in supply and temperature, which the pieces and
+the records sweep on their own.
+
+The misses are those that the transistor runs already show:
+
+| Corner | Row | Model record | Limit |
+|---|---|---|---|
+| slow, slow_hot | tc | 361.4 ppm/C | 150 |
+| fast, fast_low, fast_cold | tc | 304.4 ppm/C | 150 |
+| ss_bcs | tc | 208.6 ppm/C | 150 |
+| sf_low | tc | 155.7 ppm/C | 150 |
+| ss_bcs | trim_step | 4.024 mV | 4.0 |
+| ff_wcs | trim_span | 119.9 mV | 120 |
+
+vref_low and vref_high are met at every corner. Against the trim bench on the macro (the CI run
+in the README, and the crossing table above), the model gives the same code at the four crossings
+of that table, the steps within 0.004 mV, the spans within 0.1 mV and the trimmed ranges within
+0.5 mV. The TC differs most at the ff and fs corners, where fit_mv is also largest (0.21 to
+0.51 mV): 304 against 313 ppm/C at fast, 140 against 155 ppm/C at ff_wcs and 96 against
+101 ppm/C at fs_low. The model therefore reads the TC of those corners low by 3 to 10 %. The fine
+grid puts the highest point at tt at 2 C, between the trim bench's 5 C steps.
