@@ -437,3 +437,57 @@ of that table, the steps within 0.004 mV, the spans within 0.1 mV and the trimme
 0.51 mV): 304 against 313 ppm/C at fast, 140 against 155 ppm/C at ff_wcs and 96 against
 101 ppm/C at fs_low. The model therefore reads the TC of those corners low by 3 to 10 %. The fine
 grid puts the highest point at tt at 2 C, between the trim bench's 5 C steps.
+
+### Mismatch, 300 samples
+
+A sample of the records fits the model from the pieces simulated with that sample's seed. The
+pieces are devices of their own in their own deck, so they draw their own mismatch, independent of
+any macro run: sample 38 of the records is not sample 38 of the trim or bias bench. Each device
+of the macro appears once in the pieces that set VREF (the pair, the mirrors and R_C in the core
+bias, M_S and its divider in the element, R_S and the ladder in the strips), so the spread below
+is the model's statistics of the same devices, not a copy of a transistor sample.
+
+A run took about 5 s on one core, so the whole record fitted well within the working time.
+`make records-mismatch` ran
+
+```
+signoff sim benches/design.toml model_records --corner tt,slow,fast --samples 300 -j 3
+```
+
+on commit 5bd7920, 900 runs in 25.6 minutes on 3 cores (66 minutes of CPU), and every run printed
+its figures. The rows model_vref_low and model_vref_high (benches/design.toml only, 300 samples at
+tt, slow and fast) hold the trimmed extremes to 0.585 and 0.615 V, and both were met.
+
+| Corner | Untrimmed VREF at 27 C (σ) | Codes chosen | At the end code | Largest step | Smallest span |
+|---|---|---|---|---|---|
+| tt | 0.5776 to 0.6193 V (6.8 mV) | −5 to +6 | 0 | 4.316 mV | 116.4 mV |
+| slow | 0.6200 to 0.6630 V (7.0 mV) | −15 to −5 | 0 | 4.327 mV | 115.3 mV |
+| fast | 0.5350 to 0.5748 V (6.6 mV) | +6 to +15 | 6 | 4.298 mV | 117.6 mV |
+
+| Corner | Lowest trimmed VREF | Highest trimmed VREF | tc_ppm, least, median, most | Largest box_mv | Largest fit_mv |
+|---|---|---|---|---|---|
+| tt | 0.59444 V (sample 153) | 0.60406 V (sample 246) | 9.0, 44.8, 151.2 | 6.75 | 0.203 |
+| slow | 0.58559 V (sample 18) | 0.60860 V (sample 153) | 222.5, 362.2, 471.0 | 20.17 | 0.159 |
+| fast | 0.58532 V (sample 193) | 0.61239 V (sample 230) | 167.7, 301.1, 420.1 | 18.09 | 0.508 |
+
+The misses, counted in runs of 300:
+
+| Corner | trim_step (at most 4.0 mV) | trim_span (at least 120 mV) | tc (at most 150 ppm/C) |
+|---|---|---|---|
+| tt | 155, worst 4.316 mV | 40, worst 116.4 mV | 1, 151.2 ppm/C |
+| slow | 125, worst 4.327 mV | 79, worst 115.3 mV | 300, worst 471.0 ppm/C |
+| fast | 205, worst 4.298 mV | 7, worst 117.6 mV | 300, worst 420.1 ppm/C |
+
+The model's spread agrees with the transistor records. The untrimmed σ of 6.6 to 7.0 mV matches
+the bias bench's 6.4 to 6.8 mV at 35 C. At slow, the macro's 300 trimmed samples reached 0.58509
+to 0.60886 V with codes −16 to −6 and a median TC of 364 ppm/C, against 0.58559 to 0.60860 V,
+codes −15 to −5 and 362 ppm/C here. The logs of that slow trim run show the step above 4.0 mV in
+135 samples and the span below 120 mV in 86, against 125 and 79 here.
+
+Two results are new. The rows trim_step and trim_span are judged without mismatch, but with it the
+ladder's step misses 4.0 mV in about half of the samples at every corner and the span misses
+120 mV in up to a quarter, so the trim window of 3.3 % is narrower than the segments' mismatch. At
+fast, 6 samples need the end code +15, and in 3 of them (samples 16, 92 and 193) the trimmed VREF
+at 27 C stays 5.0 to 8.1 mV below 0.600 V. Sample 193 gives the lowest trimmed point of the
+record, 0.3 mV inside vref_low. The fast half of the macro's 300-sample trim run has not been run,
+so the model is the only 300-sample record of the trimmed output at tt and fast.
