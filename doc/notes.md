@@ -442,12 +442,14 @@ grid puts the highest point at tt at 2 C, between the trim bench's 5 C steps.
 
 A sample of the records fits the model from the pieces simulated with that sample's seed. The
 pieces are devices of their own in their own deck, so they draw their own mismatch, independent of
-any macro run: sample 38 of the records is not sample 38 of the trim or bias bench. Each device
-of the macro appears once in the pieces that set VREF (the pair, the mirrors and R_C in the core
-bias, M_S and its divider in the element, R_S and the ladder in the strips), so the spread below
-is the model's statistics of the same devices, not a copy of a transistor sample.
+any macro run: sample 38 of the records is not sample 38 of the trim or bias bench. The pieces
+hold every device that sets VREF (the pair, the mirrors and R_C in the core bias, M_S and its
+divider in the element, R_S and the ladder as strips). R_C is drawn twice, in the core bias and
+as strips, but the fit takes the core current from the core bias, so the strips' draw of R_C
+cancels. The spread below is therefore the model's statistics of the same devices, not a copy of
+a transistor sample.
 
-A run took about 5 s on one core, so the whole record fitted well within the working time.
+A run takes about 5 s on one core, so all 900 runs were made.
 `make records-mismatch` ran
 
 ```
@@ -485,8 +487,8 @@ codes −15 to −5 and 362 ppm/C here. The logs of that slow trim run show the 
 135 samples and the span below 120 mV in 86, against 125 and 79 here.
 
 Two results are new. The rows trim_step and trim_span are judged without mismatch, but with it the
-ladder's step misses 4.0 mV in about half of the samples at every corner and the span misses
-120 mV in up to a quarter, so the trim window of 3.3 % is narrower than the segments' mismatch. At
+step misses 4.0 mV in 42 to 68 % of the samples and the span misses 120 mV in 2 to 26 %, so
+mismatch alone moves the ladder across a window that leaves 3.3 % between its limits. At
 fast, 6 samples need the end code +15, and in 3 of them (samples 16, 92 and 193) the trimmed VREF
 at 27 C stays 5.0 to 8.1 mV below 0.600 V. Sample 193 gives the lowest trimmed point of the
 record, 0.3 mV inside vref_low. The fast half of the macro's 300-sample trim run has not been run,
