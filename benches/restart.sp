@@ -1,4 +1,4 @@
-* tagref restart after a rail collapse and a dip
+* tagref restart after a rail collapse, a dip, a brown-out and a kick
 
 .include ../spice/tagref_startup.spice
 .include ../spice/tagref_core.spice
@@ -13,6 +13,14 @@ Rsupply supply VDD 10
 * start-up fed through its own sources
 Vstartup_dd VDD startup_dd 0
 Vstartup_ss startup_ss 0 0
+
+* kick the core into its zero-current state with the rail up
+* Both gate lines are held at their off rails for 20 us with 1 us edges. NG alone at VSS leaves PG
+* a few hundred mV below VDD, and the core then restarts on its own residual current.
+Vkick kick 0 pwl(0 0 1350u 0 1351u {vdd} 1370u {vdd} 1371u 0)
+Vkick_bar kick_bar 0 pwl(0 {vdd} 1350u {vdd} 1351u 0 1370u 0 1371u {vdd})
+XMkick_ng NG kick 0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMkick_pg PG kick_bar VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * leaves as in the top level
 Xstartup startup_dd startup_ss PG NG tagref_startup
@@ -39,12 +47,13 @@ Rtrim0 TRIM0 0 1meg
 * (1 pA, 10 fC) some dips stopped on the return ramp with 'timestep too small'.
 option abstol=1e-15 chgtol=1e-16
 save VREF i(Vibias)
-tran 0.02u 1350u 0 0.1u uic
+tran 0.02u 1700u 0 0.1u uic
 
 * settled values before each later dip and at the end
 meas tran vf_zero find VREF at=639u
 meas tran vf_dip find VREF at=979u
-let vf_brownout = VREF[length(VREF) - 1]
+meas tran vf_brownout find VREF at=1349u
+let vf_kick = VREF[length(VREF) - 1]
 
 * last exit from the 1% band after each return, other times masked
 let inside_zero = (time gt 340e-6)*(time lt 639e-6)
@@ -53,8 +62,11 @@ meas tran t_zero when err_zero=0 cross=last
 let inside_dip = (time gt 680e-6)*(time lt 979e-6)
 let err_dip = (abs(VREF - vf_dip) - 0.01*vf_dip)*inside_dip + (time le 680e-6) - (time ge 979e-6)
 meas tran t_dip when err_dip=0 cross=last
-let err_brownout = (abs(VREF - vf_brownout) - 0.01*vf_brownout)*(time gt 1050e-6) + (time le 1050e-6)
+let inside_brownout = (time gt 1050e-6)*(time lt 1349e-6)
+let err_brownout = (abs(VREF - vf_brownout) - 0.01*vf_brownout)*inside_brownout + (time le 1050e-6) - (time ge 1349e-6)
 meas tran t_brownout when err_brownout=0 cross=last
+let err_kick = (abs(VREF - vf_kick) - 0.01*vf_kick)*(time gt 1371e-6) + (time le 1371e-6)
+meas tran t_kick when err_kick=0 cross=last
 let core = i(Vibias)[length(VREF) - 1]
 
 * figures only from a running core
@@ -78,6 +90,13 @@ if (vf_brownout gt 0.54) and (vf_brownout lt 0.66)
     let settle_brownout_us = 0
   end
   echo "settle_brownout_us = $&settle_brownout_us"
+end
+if (vf_kick gt 0.54) and (vf_kick lt 0.66)
+  let settle_kick_us = (t_kick - 1371e-6)*1e6
+  if settle_kick_us lt 0
+    let settle_kick_us = 0
+  end
+  echo "settle_kick_us = $&settle_kick_us"
 end
 let core_na = core*1e9
 echo "core_na = $&core_na"
