@@ -9,14 +9,27 @@ XMIPX Y X VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ s
 XMINX Y X VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weak against XMIPX
 XMINJ PG Y NG VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ uA pulse, enough to drag PG down at once
 
-* hold Z low while NG carries the core's VGS
-XMHZ Z NG VSS VSS sg13_lv_nmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/33 copy of M1, 3 nA against XMDMP's 0.3 nA, leaks 0.35 nA at fast with NG at VSS
+* detect a stalled core, PG near VSS with the cascodes off
+XMPW1 W1 PG VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ five in series copy 1/200 of the core
+XMPW2 W2 PG W1 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
+XMPW3 W3 PG W2 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
+XMPW4 W4 PG W3 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
+XMPW5 W PG W4 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
+XMSN W PG VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trips near PG = 0.5 V at slow
+XMIPW WB W VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plain inverter
+XMINW WB W VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plain inverter
 
-* charge Z from R when NG falls
-* XMDMP carries R's refill current while the core runs. When NG falls by its running VGS (0.13 V
-* at fast, 0.22 V at slow), XMDMP conducts 20 to 1000 times more and moves R's charge onto Z at
-* once, so re-arming follows the core's own gate line and not a leakage.
+* push current into NG while stalled
+XMPUSH NG WB VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 100 nA at slow, 570 nA at fast
+
+* drive the idle detector's pull-down
+* While the core runs, XMHZ holds Z at VSS and XMDMP carries the refill current of R. When NG falls
+* by its running VGS (0.13 V at fast, 0.22 V at slow), XMDMP conducts 20 to 1300 times more and
+* moves R's charge onto Z at once, so re-arming follows the core's own gate line, not a leakage.
+XMHZ Z NG VSS VSS sg13_lv_nmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/33 copy of M1, 3 nA against XMDMP's 0.3 nA, leaks 0.35 nA at fast with NG at VSS
 XMDMP Z NG R VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ body at VDD, the body effect keeps R near 1 V at every corner
+
+* refill R while the core runs
 XMRF1 R1 PG VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ ten in series copy 1/400 of the core, about 0.3 nA at fast, and refill R after a restart
 XMRF2 R2 PG R1 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
 XMRF3 R3 PG R2 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
@@ -35,19 +48,6 @@ XCR R VSS cap_cmim w=7u l=7u $ 75 fF against Z's 8 fF, so a 0.1 V drop of R lift
 XMTN1 VDD S1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 um2, tunnelling current only
 XMTN2 S1 S2 S1 S1 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMTN1, own n-well
 XMTN3 S2 R S2 S2 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMTN1, own n-well
-
-* detect a stalled core, PG near VSS with the cascodes off
-XMPW1 W1 PG VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ five in series copy 1/200 of the core
-XMPW2 W2 PG W1 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMPW3 W3 PG W2 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMPW4 W4 PG W3 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMPW5 W PG W4 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMSN W PG VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trips near PG = 0.5 V at slow
-XMIPW WB W VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plain inverter
-XMINW WB W VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plain inverter
-
-* push current into NG while stalled
-XMPUSH NG WB VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 100 nA at slow, 570 nA at fast
 
 * hold the power-up state during fast ramps
 XCX X VSS cap_cmim w=7u l=7u $ X starts low
