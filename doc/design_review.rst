@@ -130,16 +130,19 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        ran with no stop at tt and slow, and its worst depth, 0.7 V, is the third restart case.
      - make brownout; row restart_brownout
    * - R18
-     - The idle detector's pull-down XMLKX is an off transistor, so re-arming after a dip rests
-       on a leakage that falls by decades at ss and 0 C.
-     - moderate
-     - No change. A run with XMLKX removed (0 A) re-armed after every 50 µs dip from 0 to
-       1.5 V at tt, slow and fast, because X follows the collapsing rail through XMSEN and XCX
-       holds it low on the return, so the leak does not take part in re-arming. A defined
-       pull-down that is on with the core off and under 2 nA with it running would need about
-       20 mm of 0.3 µm hv PMOS.
-     - rows restart_zero, restart_dip and restart_brownout at every corner; the 0 A run in
-       doc/notes.md
+     - The idle detector's pull-down XMLKX is an off transistor, so re-arming rests on a leakage
+       that falls by decades at ss and 0 C. A rail collapse re-arms through XMSEN's junction, but
+       a core held in its zero-current state for 20 µs with the rail up stayed off for the rest of
+       the restart bench at tt, slow and fast, and in a 20 ms run re-armed after 3.7 ms at tt,
+       1.3 ms at fast and not at all at slow.
+     - serious
+     - XMLKX is replaced by XMPDX, driven from Z. A 1/33 lv copy of M1 holds Z at VSS while the
+       core runs. When NG falls, XMDMP moves the charge of a 75 fF reservoir onto Z, and gate
+       tunnelling through three 1 µm² lv PMOS holds the reservoir up with no bias. The kicked core
+       settles in 73.8, 79.2 and 60.6 µs at tt, slow and fast, and the settled start-up current
+       rises to 1.05, 0.92 and 1.28 nA.
+     - row restart_kick (restart bench) with restart_zero, restart_dip and restart_brownout at
+       every corner; the design notes, sections Idle detector's pull-down and Brown-out sweep
    * - R19
      - M_S carries I − VGS/R_B, which rises faster than PTAT, so more rhigh is needed in R_S.
      - moderate

@@ -24,7 +24,7 @@ XMPUSH NG WB VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * drive the idle detector's pull-down
 * While the core runs, XMHZ holds Z at VSS and XMDMP carries the refill current of R. When NG falls
-* by its running VGS (0.13 V at fast, 0.22 V at slow), XMDMP conducts 20 to 1300 times more and
+* by its running VGS (0.13 V at fast, 0.22 V at slow), XMDMP conducts 20 to 1000 times more and
 * moves R's charge onto Z at once, so re-arming follows the core's own gate line, not a leakage.
 XMHZ Z NG VSS VSS sg13_lv_nmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/33 copy of M1, 3 nA against XMDMP's 0.3 nA, leaks 0.35 nA at fast with NG at VSS
 XMDMP Z NG R VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ body at VDD, the body effect keeps R near 1 V at every corner

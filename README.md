@@ -44,7 +44,7 @@ trim span to 119.6 mV at tt and 117.2 mV at fast, below the 120 mV that the spec
 |---|---|
 | tagref_core | M1 and M2 (1:8, lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, two 25 nA cascode-bias branches, the VGS multiplier (M_S, R_A, R_B, a 0.6 pF clamp), R_S with the five ladder segments, the IBIAS copy; drawn in KLayout (layout/tagref_core.py, 0.031 mm²) |
 | tagref_trim | five hv NMOS ladder switches, each driven to VDD or VSS by its own hv input stage, and a weak pull-down on each pin |
-| tagref_startup | two ratioed detectors (PG near VDD, PG near VSS) that pull PG into NG or push current into NG, under 1 nA once the core runs |
+| tagref_startup | two ratioed detectors (PG near VDD, PG near VSS) that pull PG into NG or push current into NG, the idle detector's pull-down driven from NG, under 1.3 nA once the core runs |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
 ![tagref_core layout](doc/tagref_core_layout.png)
@@ -57,7 +57,8 @@ samples where a row asks for them. tagref_core is simulated as extracted from it
 (capacitance only), and the other leaves as schematics with junction areas and estimated wire
 loads. Every row but model_agreement judges the transistor netlist, and model_agreement compares
 the Verilog-A model with it. Rows that are not met stand in signoff/pending with their reasons.
-The rows stress, restart_zero, restart_dip, restart_brownout and ibias_core are the project's own.
+The rows stress, restart_zero, restart_dip, restart_brownout, restart_kick and ibias_core are the
+project's own.
 
 Every row but tc is met at every corner. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
 and 313 ppm/C at fast: a single PTAT trim at 27 C adds a slope when it removes the ±43 mV by which
