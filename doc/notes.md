@@ -335,14 +335,93 @@ because the model keeps the ladder in R_C's mix while the fault leaves the ladde
 Every depth came back to the VREF that it left, and depths of 0.6 to 0.8 V were the slowest. The
 restart bench holds 0.7 V as its third case (row restart_brownout).
 
-The idle detector's pull-down XMLKX is an off transistor, and its leakage falls by decades at ss
-and 0 C. To see whether re-arming rests on it, the sweep was run once more with XMLKX removed from
-a copy (`signoff sim benches/design.toml brownout --corner tt,slow,fast -j 3`). Every depth
+The table above is the start-up with XMLKX, before the change described in the next section. To
+see whether re-arming rested on XMLKX's leakage, the sweep was run once more with XMLKX removed
+from a copy (`signoff sim benches/design.toml brownout --corner tt,slow,fast -j 3`). Every depth
 completed and settled, at worst in 47.7 µs at tt, 66.5 µs at slow and 37.9 µs at fast: X follows
 the collapsing rail down through XMSEN, and XCX holds it low while the rail returns. The leak
-matters only for a core that stops with no rail event. A defined pull-down that is on while the
-core is off and below 2 nA while it runs would need about 20 mm of 0.3 µm hv PMOS at fast, so
-XMLKX stays.
+matters only for a core that stops with no rail event.
+
+With the pull-down of the next section, the sweep ran again at tt and slow
+(`signoff sim benches/design.toml brownout --corner tt -j 1`, then `--corner slow`):
+
+| Corner | Runs stopped | Worst depth | Settling there | Settling at 0.7 V | Settling at 0 V |
+|---|---|---|---|---|---|
+| tt | 0 of 16 | 0.1 V | 57.1 µs | 55.0 µs | 56.9 µs |
+| slow | 0 of 16 | 0.5 V | 65.1 µs | 64.3 µs | 53.0 µs |
+
+Every depth came back to the VREF that it left. Depths of 0 to 0.8 V now settle within 2.3 µs of
+each other at tt and 12 µs at slow. 0.7 V stays the restart bench's case, within 2.1 µs of the
+worst depth at both corners.
+
+## Idle detector's pull-down
+
+The idle detector decides that the core is off when PG sits near VDD. XMSEN, a 1/27 copy with
+its gate on PG, then stops sourcing into X, X falls, Y rises, and XMINJ pulls PG into NG. X is now
+pulled down by XMPDX (hv NMOS 2/0.5), whose gate Z is driven from the core's own NMOS gate line:
+
+| Device | Size | Role |
+|---|---|---|
+| XMHZ | lv NMOS 0.3/32, gate NG | 1/33 copy of M1, holds Z at VSS while the core runs (3 nA against 0.3 nA) |
+| XMDMP | hv PMOS 0.5/0.5, R to Z, gate NG, body VDD | carries R's refill current while the core runs, and moves R's charge onto Z when NG falls |
+| XMRF1 to XMRF10 | ten hv PMOS 0.3/60 in series, gate PG | 1/400 copy of the core into R (0.3 nA at fast), refills R after a restart |
+| XCR | cap_cmim 7 × 7 µm | reservoir at R, 75 fF against about 8 fF at Z |
+| XMTN1 to XMTN3 | three lv PMOS 1/1 in series, VDD to R | gate tunnelling, 0.7 pA at slow and 0.1 nA at fast, holds R up with no bias |
+
+While the core runs, R sits one VSG of XMDMP above NG, about 1 V above VSS at every corner (0.98,
+1.05 and 1.07 V at slow, tt and fast), because XMDMP's body at VDD raises its threshold most where
+VDD is highest. When NG falls by its running VGS (0.22 V at slow, 0.13 V at fast), XMDMP conducts
+about 1000 times more at slow and 20 times more at fast, and R's charge lifts Z far enough to empty
+X within the 20 µs of the kick at every corner. With the core off for good, the tunnelling current
+keeps R, and so Z, up. The settled start-up current rose by about 0.35 nA, the refill copy and the
+tunnelling stack.
+
+The failing case is the fourth case of the restart bench (row restart_kick). Both gate lines are
+held at their off rails for 20 µs with the rail up (NG at VSS and PG at VDD through bench devices,
+1 µs edges), and settling is measured from the end of the release. Holding NG alone, a first
+version of the case with 100 ns edges, left PG at 0.94 V at slow, 0.66 V below VDD, and the core
+with XMLKX restarted on its own residual current in 84, 162 and 54 µs at tt, slow and fast, so the
+bench holds both lines.
+
+The rows before the change (XMLKX) and after it, each from
+`signoff sim signoff/tagref.toml BENCH --corner C -j 1` with BENCH startup_fast, startup_slow,
+restart, stress, function and, at tt, supply:
+
+| Row | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| restart_kick (µs) | no value | 73.8 | no value | 79.2 | no value | 60.6 |
+| restart_zero (µs) | 33.6 | 59.7 | 11.2 | 60.9 | 34.3 | 48.0 |
+| restart_dip (µs) | 7.0 | 5.3 | 28.1 | 30.7 | 19.1 | 19.4 |
+| restart_brownout (µs) | 47.8 | 55.0 | 66.5 | 65.1 | 57.2 | 15.4 |
+| startup_10us (µs) | 38.5 | 42.3 | 39.7 | 29.8 | 41.3 | 40.6 |
+| startup_1ms (µs) | 0 | 0 | 0 | 0 | 0 | 0 |
+| startup_current (nA) | 0.70 | 1.05 | 0.61 | 0.92 | 0.89 | 1.28 |
+| stress (V) | 0.51 | 0.77 | 0.46 | 0.86 | 0.60 | 0.95 |
+| function_corners (V) | 0.5997 | 0.5997 | 0.6438 | 0.6438 | 0.5578 | 0.5578 |
+| supply_current (µA) | 0.448 | 0.448 | | | | |
+
+The restart rows before the change are the runs of commit c503a52, which added the kick, and the
+other rows before it are the CI run in the README. With XMLKX the kicked core stayed off for the 329 µs left in the bench (0.0004 to 0.004 nA at its end).
+A deck with the restart bench's leaves, the 10 µs ramp and the kick alone, run outside signoff for
+20 ms with a 1 µs largest step, re-armed it after 3.7 ms at tt and 1.3 ms at fast and not at all at
+slow, where X fell by 6 mV/ms and stood 0.7 V above the inverter's trip at 20 ms.
+
+The largest lv stress is now on the tunnelling stack, a third of VDD on each device on the 10 µs
+ramp (0.95 V at fast). restart_zero slowed because the core also stops when the rail collapses,
+so R's charge lands on Z and holds X low on the return until NG rises, and the longer injection
+lifts VREF to 0.75 V at slow before it settles.
+
+Other drives of Z were tried in a scratch deck of the same leaves and dropped:
+
+- Gate tunnelling straight onto Z. The stack's own capacitance sits on the node that it charges,
+  and at ss and 0 C an lv gate tunnels about 2 pA/µm² at 0.6 V against 12 fF/µm², so Z would rise
+  by 0.2 V/ms.
+- A running sense from a 1/200 PMOS copy (five 0.3/60 in series) into an hv diode. The charge in
+  the series copy kept the diode up for 40 µs after the kick at slow, and a single 0.3/60 copy,
+  which collapsed at once, drew 2.4 nA.
+- XMDMP with its body at its source. R then sat 0.37 V above VSS at fast, and Z reached only
+  0.3 V, where XMHZ's leakage (1/18 of its running current at fast, because NG is only 0.13 V)
+  balanced the charge from R, and X stayed above the inverter's trip.
 
 ## Mismatch record, 300 samples
 
