@@ -223,6 +223,14 @@ on the return ramp of the rail (735 µs), although the schematic core had passed
 now sets abstol = 1e-15 and chgtol = 1e-16 as the restart deck does, and gives 0.51, 0.46 and
 0.60 V at tt, slow and fast.
 
+### Planted start-up fault stopped the transient
+
+With the new pull-down of the idle detector, the planted fault (the stall sense's gate on NG)
+stopped startup_fast at slow with 'timestep too small' 1.3 µs after the ramp, so startup_10us
+failed on a stopped run instead of on VREF. The deck now sets abstol = 1e-15 and chgtol = 1e-16 as
+the restart deck does. The fault then runs to its end at tt, slow and fast with VREF outside the
+function window, and the design's figures moved by at most 0.12 µs.
+
 ### Output-resistance point read from the wrong analysis
 
 The spread bench's 1 nA point at first read the unloaded VREF from the current plot, which after
@@ -393,7 +401,7 @@ restart, stress, function and, at tt, supply:
 | restart_zero (µs) | 33.6 | 59.7 | 11.2 | 60.9 | 34.3 | 48.0 |
 | restart_dip (µs) | 7.0 | 5.3 | 28.1 | 30.7 | 19.1 | 19.4 |
 | restart_brownout (µs) | 47.8 | 55.0 | 66.5 | 65.1 | 57.2 | 15.4 |
-| startup_10us (µs) | 38.5 | 42.3 | 39.7 | 29.8 | 41.3 | 40.6 |
+| startup_10us (µs) | 38.5 | 42.2 | 39.7 | 29.8 | 41.3 | 40.5 |
 | startup_1ms (µs) | 0 | 0 | 0 | 0 | 0 | 0 |
 | startup_current (nA) | 0.70 | 1.05 | 0.61 | 0.92 | 0.89 | 1.28 |
 | stress (V) | 0.51 | 0.77 | 0.46 | 0.86 | 0.60 | 0.95 |
