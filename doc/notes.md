@@ -419,6 +419,14 @@ ramp (0.95 V at fast). restart_zero slowed because the core also stops when the 
 so R's charge lands on Z and holds X low on the return until NG rises, and the longer injection
 lifts VREF to 0.75 V at slow before it settles.
 
+The stress bench has no kick. A copy of it with the kick added after its 1 ms ramp (both gate
+lines held for 20 µs from 2300 µs, run once outside CI with `signoff sim signoff/tagref.toml stress
+--corner C -j 1`) gave an lv maximum of 1.032 V at fast, with VREF peaking at 1.218 V after the
+release, because the injector fires into a stopped core with the rail up. At tt that run stopped
+with 'timestep too small' at the release (2321.2 µs), so it gave no figure. Scratch runs of the
+restart deck showed VREF peaks of 1.3 to 1.7 V after the release at tt and fast. VREF reaches hv
+gates, R_S and the filter only, but the peak and the stopped tt run are open.
+
 Other drives of Z were tried in a scratch deck of the same leaves and dropped:
 
 - Gate tunnelling straight onto Z. The stack's own capacitance sits on the node that it charges,
