@@ -35,13 +35,14 @@ R_C and R_S are each rhigh in series with rppd, in different proportions (R_C 5 
 25 % rhigh by value), so that the drift of their ratio cancels the falling VGS of M_S near 35 C.
 The trim ladder (segments of 16, 8, 4, 2 and 1 units in R_C's mix) sits in R_S, so one step is a
 resistor ratio times U_T·ln 8, about 3.94 mV. The start-up injects current until the core runs and
-re-arms when the rail collapses.
+re-arms when the rail collapses or when the core is knocked into its zero-current state with the
+rail up.
 
 | Block | Contents |
 |---|---|
 | tagref_core | M1 and M2 (lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, cascode-bias branches, the VGS multiplier (M_S lv 12/20, R_A, R_B, 0.6 pF clamp), R_S with the ladder segments, the IBIAS copy; drawn, 187.5 × 163.8 µm |
 | tagref_trim | five hv NMOS ladder switches, each with its own hv input stage, and a weak pull-down on each pin |
-| tagref_startup | idle and stall detectors that pull PG into NG or push current into NG |
+| tagref_startup | idle and stall detectors that pull PG into NG or push current into NG; the idle detector's pull-down is driven from NG |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
 ## Pins
