@@ -165,7 +165,7 @@ the production trim picks at each corner.
 
 Below the operating range VREF rises before it collapses. Under about 1.22 V (tt), 1.36 V (slow)
 or 1.05 V (fast) it steps up, to as much as 89 mV (tt), 117 mV (slow) and 55 mV (fast) above its
-value at 2.3 V, and it falls under 90 % of that value below 0.87 to 0.94 V. The step lies 20 to
+value at 2.3 V, and it falls under 90 % of that value below 0.86 to 0.93 V. The step lies 20 to
 30 mV higher on the rising sweep than on the falling one, and the 1 ms ramp of the start-up
 figure passes through the same region.
 
@@ -173,8 +173,8 @@ figure passes through the same region.
 
 ![PSRR against frequency](psrr.png)
 
-The rejection is lowest between 45 and 56 kHz, at 26.7 dB (fast) to 28.5 dB (slow), well below the
-47 dB that the psrr row measures at 1 MHz.
+The rejection is lowest between 40 and 56 kHz, at 27.3 dB (fast) to 29.0 dB (slow), well below
+the 48 to 50 dB that the psrr row measures at 1 MHz.
 
 ![tagref_core layout](tagref_core_layout.png)
 
