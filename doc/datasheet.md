@@ -151,6 +151,12 @@ Rows that are not met, with their best figure and reason:
 - tc: after trim 362 ppm/C at slow and 313 ppm/C at fast (extracted core, 15.5 and 13.6 mV of box), 42 ppm/C at tt; the PTAT trim step adds the slope of the flat threshold shift that it removes, and the ratio's drift adds the same sign; analysis and three attempts in doc/attempts/one_diode.md, doc/attempts/multiplier.md and doc/attempts/saturated_pair.md, best worst-corner figure 357 ppm/C.
 <!-- datasheet results end -->
 
+The trim rows are judged without mismatch. In 300-sample runs of the trim bench outside CI (design
+notes, section on the 300-sample mismatch record) every sample met vref_low and vref_high at every
+corner, but the largest step exceeded 4.0 mV in 45 to 70 % of the samples and the span fell below
+120 mV in 8 to 86 of 300, because the mismatch of the ladder's unit strips reaches the step at the
+sign bit.
+
 ## Curves
 
 The curves come from `make plots`, which simulates them at tt, slow and fast with the extracted

@@ -455,17 +455,31 @@ from the device sizes puts most of it in the offset of the M1/M2 pair, which rea
 multiplied by R_S/R_C (about 5.7); the contributions were not separated by simulation. Three σ
 is more than the reach that the ladder has left beyond the ±43 mV corner shift.
 
-The trim bench ran with 300 samples at slow only, on the extracted core
-(`signoff sim signoff/tagref.toml trim --corner slow,fast --samples 300`, stopped once slow was
-complete because the fast half would not have finished within the working session). Fast and tt
-with 300 samples were not run.
+The trim bench ran with 300 samples at every corner on the extracted core. Slow ran before commit
+312950f, which first recorded it (`signoff sim signoff/tagref.toml trim --corner slow,fast --samples 300`,
+stopped once slow was complete), and tt and fast ran with the design of commit ef573ae
+(`signoff sim signoff/tagref.toml trim --corner tt,fast --samples 300 -j 5`, 3 h 51 min on 5 cores
+shared with other runs). Neither run includes the later change of the idle detector's pull-down.
+The figures below were read from each sample's command.log.
 
-| Corner | Samples | Lowest trimmed VREF | Highest trimmed VREF | TC after trim | Codes chosen |
-|---|---|---|---|---|---|
-| slow | 300 | 0.58509 V (limit 0.585) | 0.60886 V (limit 0.615) | 244 to 503 ppm/C, median 364 | −16 to −6, one sample at the end code −16 |
+| Corner | Samples | Lowest trimmed VREF (V) | Highest trimmed VREF (V) | TC after trim (ppm/C) | Codes chosen | Largest step (mV) | Span (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 300 | 0.59345 | 0.60330 | 10 to 186, median 46, 4 above 150 | −5 to +5, 0 at an end code | 3.837 to 4.377, 165 above 4.0 | 117.0 to 127.7, 35 below 120 |
+| slow | 300 | 0.58509 | 0.60886 | 244 to 503, median 364, 300 above 150 | −16 to −6, 1 at an end code | 3.805 to 4.397, 135 above 4.0 | 115.9 to 126.8, 86 below 120 |
+| fast | 300 | 0.58880 | 0.61286 | 152 to 424, median 307, 300 above 150 | +6 to +15, 4 at an end code | 3.876 to 4.349, 211 above 4.0 | 118.2 to 128.8, 8 below 120 |
 
-Every slow sample meets vref_low and vref_high, the worst by only 0.09 mV. One sample needed the
-end code of the ladder, which shows how little reach the untrimmed spread and the mismatch leave.
+Every sample meets vref_low and vref_high at every corner, the worst by only 0.09 mV at slow. A few
+samples needed an end code of the ladder, which shows how little reach the untrimmed spread and the
+mismatch leave. tc misses in every slow and fast sample, as the nominal runs predict, and in four of
+the 300 tt samples (up to 186 ppm/C).
+
+The trim rows are judged without mismatch, but under mismatch the ladder misses them often. The
+largest step exceeds 4.0 mV in 45 to 70 % of the samples at each corner, and the span falls below
+120 mV in up to 86 of 300 (slow). The model records below give similar rates. A step at the sign
+bit compares the 16-unit segment with the 15 units of the others, so the mismatch of 31 unit strips
+reaches one step, and the nominal window of 3.87 to 4.0 mV leaves about 1.5 % for it. Closing this
+needs unit strips of several times the area, or a ladder whose largest segments are trimmed
+against each other. It is not built.
 
 ## Model records
 
