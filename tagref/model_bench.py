@@ -457,19 +457,28 @@ def fit_from_pieces(header, netlist, folder, bench="model"):
     return params, fit_mv
 
 
-def main():
+def bench_environment(report):
+    # Read the run's files and trim-pin level, or say why not
     try:
         header, netlist, folder = signoff_environment()
         vdig = float(os.environ["SIGNOFF_VDIG"])
     except KeyError as missing:
         report(f"{missing.args[0]} is not set; run this bench through signoff")
-        return 2
+        return None
     except ValueError:
         report("SIGNOFF_VDIG is not a number")
-        return 2
+        return None
     except BenchError as error:
         report(str(error))
+        return None
+    return header, netlist, folder, vdig
+
+
+def main():
+    environment = bench_environment(report)
+    if environment is None:
         return 2
+    header, netlist, folder, vdig = environment
 
     try:
         # Compile the model

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from tagref.measure import MeasureError, largest_step_mv, span_mv
-from tagref.model_bench import PARAMETERS, compile_model, fit_from_pieces, model_circuit, sweep_values
+from tagref.model_bench import PARAMETERS, bench_environment, compile_model, fit_from_pieces, model_circuit, sweep_values
 from tagref.pieces import PieceError
-from tagref.session import BenchError, report as session_report, run_ngspice, signoff_environment
+from tagref.session import BenchError, report as session_report, run_ngspice
 from tagref.trim import CODES, TrimError, parse_measurements, read_measurement_file, select_code
 from tagref.trim_bench import NOMINAL, TRIM_TEMP, TRIM_VDD, code_name, parse_sweep, set_code, sweep_figures
 
@@ -77,18 +77,10 @@ def extreme_places(by_supply, temps):
 
 
 def main():
-    try:
-        header, netlist, folder = signoff_environment()
-        vdig = float(os.environ["SIGNOFF_VDIG"])
-    except KeyError as missing:
-        report(f"{missing.args[0]} is not set; run this bench through signoff")
+    environment = bench_environment(report)
+    if environment is None:
         return 2
-    except ValueError:
-        report("SIGNOFF_VDIG is not a number")
-        return 2
-    except BenchError as error:
-        report(str(error))
-        return 2
+    header, netlist, folder, vdig = environment
     corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
     seed = os.environ.get("SIGNOFF_SEED")
     where = f"corner {corner}" + (f", seed {seed}" if seed else "")
