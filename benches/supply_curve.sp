@@ -28,6 +28,8 @@ let ibias_na = i(vib)*1e9
 wrdata supply_down.txt v(vref) ibias_na
 let vref_down = v(vref)[0]
 echo "vref_down_3v0_v = $&vref_down"
+let core_na = ibias_na[0]
+echo "core_na = $&core_na"
 dc vsup 0 3.0 0.01
 let ibias_na = i(vib)*1e9
 wrdata supply_up.txt v(vref) ibias_na

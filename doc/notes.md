@@ -231,6 +231,29 @@ failed on a stopped run instead of on VREF. The deck now sets abstol = 1e-15 and
 the restart deck does. The fault then runs to its end at tt, slow and fast with VREF outside the
 function window, and the design's figures moved by at most 0.12 µs.
 
+### Idle detector that never re-armed after a kick
+
+With XMLKX as the only pull-down on X, a core held in its zero-current state for 20 µs with the
+rail up stayed off for the rest of the restart bench at every corner, because X could fall only by
+leakage. X is now pulled down by XMPDX, driven from NG (section on the idle detector's pull-down).
+
+### Kick case stopped with 100 ns edges
+
+The kick's first version held NG alone with 100 ns edges. The core restarted on its own residual
+current, and with the new pull-down that deck stopped with 'timestep too small' at fast. The case
+now holds both gate lines with 1 µs edges.
+
+### Curve runs stopped by the open tc row
+
+`signoff sim` exits with 1 when a row misses, so `make plots` stopped after the trim run, where tc
+misses at slow and fast. The plot scripts now go on after a non-zero exit and check each corner's
+own files instead, and stop on missing data, an ngspice error or no printed code.
+
+### Supply curve read from the wrong sweep
+
+The first supply-curve deck read VREF at 3.0 V after the second sweep had replaced the vector. Each
+figure is now taken right after its own sweep, and the deck also prints the core current.
+
 ### Output-resistance point read from the wrong analysis
 
 The spread bench's 1 nA point at first read the unloaded VREF from the current plot, which after
