@@ -16,8 +16,8 @@ sim: install layout
 	signoff sim signoff/tagref.toml function --corner $(CORNER)
 
 brownout: layout
-	signoff sim benches/design.toml brownout --corner tt,slow -j 2
-	@for corner in tt slow; do echo "brownout $$corner:"; grep -e "^depth" -e "^stopped" -e "^worst" build/signoff/design.sim.brownout/spec/brownout/$$corner/run.log; done
+	signoff sim benches/design.toml brownout --corner tt,slow,fast -j 2; \
+	status=$$?; for corner in tt slow fast; do echo "brownout $$corner:"; grep -e "^depth" -e "^stopped" -e "^worst" build/signoff/design.sim.brownout/spec/brownout/$$corner/run.log; done; exit $$status
 
 mismatch: layout
 	signoff sim signoff/tagref.toml bias --samples 300

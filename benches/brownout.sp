@@ -37,9 +37,6 @@ Rtrim1 TRIM1 0 1meg
 Rtrim0 TRIM0 0 1meg
 
 .control
-* Tighten the absolute tolerances to the scale of this circuit's nodes. With the defaults
-* (1 pA, 10 fC) some depths stopped on the return ramp with 'timestep too small'.
-option abstol=1e-15 chgtol=1e-16
 save VREF i(Vibias)
 set stopped = 0
 set worst_us = 0

@@ -43,12 +43,11 @@ Rtrim1 TRIM1 0 1meg
 Rtrim0 TRIM0 0 1meg
 
 .control
-* Tighten the absolute tolerances to the scale of this circuit's nodes. With the defaults
-* (1 pA, 10 fC) some dips stopped on the return ramp with 'timestep too small'.
-option abstol=1e-15 chgtol=1e-16
 save VREF i(Vibias)
 tran 0.02u 1700u 0 0.1u uic
 
+* The lines from here to .endc also run in tests/test_overshoot.py on stand-in waveforms, so they
+* must read nothing but time, VREF and i(Vibias).
 * settled values before each later dip and at the end
 meas tran vf_zero find VREF at=639u
 meas tran vf_dip find VREF at=979u
@@ -69,13 +68,28 @@ let err_kick = (abs(VREF - vf_kick) - 0.01*vf_kick)*(time gt 1371e-6) + (time le
 meas tran t_kick when err_kick=0 cross=last
 let core = i(Vibias)[length(VREF) - 1]
 
+* highest VREF from the start of each case to its settled value
+meas tran peak_zero max VREF from=300u to=639u
+meas tran peak_dip max VREF from=640u to=979u
+meas tran peak_brownout max VREF from=980u to=1349u
+meas tran peak_kick max VREF from=1350u to=1700u
+
 * figures only from a running core
+* A case without a running core prints overshoot_mv with no number, so that the row fails on it
+* instead of passing on the other cases alone.
 if (vf_zero gt 0.54) and (vf_zero lt 0.66)
   let settle_zero_us = (t_zero - 340e-6)*1e6
   if settle_zero_us lt 0
     let settle_zero_us = 0
   end
   echo "settle_zero_us = $&settle_zero_us"
+  let overshoot_mv = (peak_zero - vf_zero)*1e3
+  if overshoot_mv lt 0
+    let overshoot_mv = 0
+  end
+  echo "overshoot_mv = $&overshoot_mv"
+else
+  echo "overshoot_mv = none"
 end
 if (vf_dip gt 0.54) and (vf_dip lt 0.66)
   let settle_dip_us = (t_dip - 680e-6)*1e6
@@ -83,6 +97,13 @@ if (vf_dip gt 0.54) and (vf_dip lt 0.66)
     let settle_dip_us = 0
   end
   echo "settle_dip_us = $&settle_dip_us"
+  let overshoot_mv = (peak_dip - vf_dip)*1e3
+  if overshoot_mv lt 0
+    let overshoot_mv = 0
+  end
+  echo "overshoot_mv = $&overshoot_mv"
+else
+  echo "overshoot_mv = none"
 end
 if (vf_brownout gt 0.54) and (vf_brownout lt 0.66)
   let settle_brownout_us = (t_brownout - 1050e-6)*1e6
@@ -90,6 +111,13 @@ if (vf_brownout gt 0.54) and (vf_brownout lt 0.66)
     let settle_brownout_us = 0
   end
   echo "settle_brownout_us = $&settle_brownout_us"
+  let overshoot_mv = (peak_brownout - vf_brownout)*1e3
+  if overshoot_mv lt 0
+    let overshoot_mv = 0
+  end
+  echo "overshoot_mv = $&overshoot_mv"
+else
+  echo "overshoot_mv = none"
 end
 if (vf_kick gt 0.54) and (vf_kick lt 0.66)
   let settle_kick_us = (t_kick - 1371e-6)*1e6
@@ -97,6 +125,13 @@ if (vf_kick gt 0.54) and (vf_kick lt 0.66)
     let settle_kick_us = 0
   end
   echo "settle_kick_us = $&settle_kick_us"
+  let overshoot_mv = (peak_kick - vf_kick)*1e3
+  if overshoot_mv lt 0
+    let overshoot_mv = 0
+  end
+  echo "overshoot_mv = $&overshoot_mv"
+else
+  echo "overshoot_mv = none"
 end
 let core_na = core*1e9
 echo "core_na = $&core_na"

@@ -32,9 +32,6 @@ Rtrim1 TRIM1 0 1meg
 Rtrim0 TRIM0 0 1meg
 
 .control
-* Tighten the absolute tolerances to the scale of the start-up's fF nodes at nA, as the restart
-* deck does. With the defaults the planted start-up fault stopped at slow with 'timestep too small'.
-option abstol=1e-15 chgtol=1e-16
 save VREF i(Vstartup_dd) i(Vibias)
 tran 0.02u 500u 0 0.1u uic
 

@@ -11,6 +11,7 @@ TOP = "tagref"
 TOP_FILE = Path("spice/tagref.spice")
 LV_MODEL = re.compile(r"sg13_lv_[np]mos$")
 MOS_TERMINALS = 4
+GATE_LINES = ("NG", "PG")
 RUNNING_NA = 20
 
 
@@ -69,6 +70,15 @@ def net_name(node, prefix, nets):
     return f"{prefix}{node}".lower()
 
 
+def gate_lines(subcircuits, cell, prefix):
+    # Name the top level's gate lines as the watch list does
+    nets = {node for _, nodes, _ in subcircuits[cell]["instances"] for node in nodes}
+    missing = [line for line in GATE_LINES if line not in nets]
+    if missing:
+        raise NetlistError(f"{cell} has no net {', '.join(missing)} to kick")
+    return {line.lower(): net_name(line, prefix, {}) for line in GATE_LINES}
+
+
 def stress_expressions(devices):
     # Take every pair of terminals of every device
     lines = []
@@ -89,7 +99,7 @@ DECK = """* tagref lv device stress
 .include {netlist}
 .include {top}
 
-* Supply: 10 us ramp, trim changes, a rail collapse, then a 1 ms ramp
+* Supply: 10 us ramp, trim changes, a rail collapse, a 1 ms ramp, then a kick with the rail up
 Vsup sup 0 pwl(0 0 10u {{vdd}} 700u {{vdd}} 710u 0 730u 0 740u {{vdd}} 1000u {{vdd}} 1010u 0 1060u 0 2060u {{vdd}})
 Rsup sup vdd 10
 
@@ -112,20 +122,23 @@ Ct0 trim0 0 100f
 
 Xdut vdd 0 vref ibias trim4 trim3 trim2 trim1 trim0 {cell}
 
+* Kick both gate lines to their off rails for 20 us with 1 us edges
+Vkick kick 0 pwl(0 0 2300u 0 2301u {{vdd}} 2320u {{vdd}} 2321u 0)
+Vkick_bar kick_bar 0 pwl(0 {{vdd}} 2300u {{vdd}} 2301u 0 2320u 0 2321u {{vdd}})
+XMkick_ng {ng} kick 0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMkick_pg {pg} kick_bar vdd vdd sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * Next stage, 0.5 pF of hv gate on VREF
 XMgate 0 vref 0 0 sg13_hv_nmos w=16u l=10u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 Vib ibias ib 0
 XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
-* Tighten the absolute tolerances to the scale of the start-up's fF nodes at nA, because with the
-* defaults the return ramp of the rail stops on 'timestep too small'.
-option abstol=1e-15 chgtol=1e-16
-tran 0.1u 2300u 0 0.1u uic
+tran 0.1u 2600u 0 0.1u uic
 let worst = 0
 {expressions}
 echo "lv_max_v = $&worst"
-meas tran core_a find i(vib) at=2300u
+meas tran core_a find i(vib) at=2600u
 let core_na = core_a*1e9
 echo "core_na = $&core_na"
 .endc
@@ -147,8 +160,9 @@ def main():
             raise NetlistError("no lv device found")
         report("stress", f"watching {len(devices)} lv devices")
 
-        # Run the supply and trim sequence
-        deck = DECK.format(header=header, netlist=netlist, top=TOP_FILE.resolve(), cell=TOP, expressions="\n".join(stress_expressions(devices)))
+        # Run the supply, trim and kick sequence
+        kicked = gate_lines(subcircuits, TOP, "xdut.")
+        deck = DECK.format(header=header, netlist=netlist, top=TOP_FILE.resolve(), cell=TOP, expressions="\n".join(stress_expressions(devices)), **kicked)
         figures = parse_figures(run_ngspice(folder, "stress", deck, "stress"), ["lv_max_v", "core_na"])
     except (OSError, NetlistError, MeasureError, BenchError) as error:
         report("stress", f"failed: {error}")

@@ -6,7 +6,7 @@ import pytest
 
 from tagref.loop_bench import NetlistError as ProbeError
 from tagref.loop_bench import probe_core
-from tagref.stress_bench import NetlistError, lv_devices, read_subcircuits, stress_expressions
+from tagref.stress_bench import DECK, NetlistError, gate_lines, lv_devices, read_subcircuits, stress_expressions
 
 CASES = Path(__file__).parent / "cases"
 
@@ -59,6 +59,29 @@ def test_stress_expressions_cover_every_pair():
     for term in ["abs(v(a)-v(b))", "abs(v(a)-v(c))", "abs(v(b)-v(c))", "abs(v(a))", "abs(v(b))", "abs(v(c))"]:
         assert term in text
     assert lines[-1] == "let worst = max(worst, stress0)"
+
+
+# Stress kick
+
+def test_kick_holds_the_watched_gate_lines():
+    subcircuits = read_subcircuits(small_netlist())
+    kicked = gate_lines(subcircuits, "tagref", "xdut.")
+    devices = dict(lv_devices(subcircuits, "tagref", "xdut.", {"VDD": "vdd", "VSS": "0", "VREF": "vref", "IBIAS": "ibias"}))
+    assert kicked == {"ng": "xdut.ng", "pg": "xdut.pg"}
+    assert devices["xdut.xcore.xm2a"][:2] == [kicked["pg"], kicked["ng"]]
+
+
+def test_kick_lands_on_the_gate_lines():
+    deck = DECK.format(header="h", netlist="n", top="t", cell="tagref", expressions="", ng="xdut.ng", pg="xdut.pg")
+    assert "XMkick_ng xdut.ng kick 0 0 sg13_hv_nmos" in deck
+    assert "XMkick_pg xdut.pg kick_bar vdd vdd sg13_hv_pmos" in deck
+    assert "Vkick kick 0 pwl(0 0 2300u 0 2301u {vdd} 2320u {vdd} 2321u 0)" in deck
+
+
+def test_kick_without_gate_line_fails():
+    text = small_netlist().replace("Xstartup VDD VSS PG NG", "Xstartup VDD VSS PG NX").replace("PG NG T0", "PG NX T0")
+    with pytest.raises(NetlistError, match="NG"):
+        gate_lines(read_subcircuits(text), "tagref", "xdut.")
 
 
 @pytest.mark.parametrize("text", [".subckt a X\nXM1 X X 0 0 sg13_lv_nmos w=1u l=1u\n", ".ends a\n", ".subckt a X\n.subckt b Y\n.ends b\n.ends a\n"])
