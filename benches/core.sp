@@ -30,17 +30,36 @@ XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .control
 save v(vref) i(vib) i(vsup)
 dc temp 0 70 5
-let ib = i(vib)*1e9
-let rail = -i(vsup)*1e9
-let low = vecmin(ib)
-let high = vecmax(ib)
-let rail_low = vecmin(rail)
 
-* figures only from a running macro, whose rail current is far above 20 nA
-if rail_low > 20
+* Print the core current over the sweep
+let core = i(vib)*1e9
+let core_low = vecmin(core)
+let core_high = vecmax(core)
+echo "core_na = $&core_low"
+echo "core_na = $&core_high"
+
+* Count the points off the running state
+let sweep = "temp-sweep"
+let refused = 0
+let index = 0
+while index < length(core)
+  let value = core[index]
+  if value < 60 | value > 160
+    let at = sweep[index]
+    echo "refused: core at $&value nA at $&at C, outside 60 to 160 nA"
+    let refused = refused + 1
+  end
+  let index = index + 1
+end
+
+* Print the figures only from a running core
+if refused = 0
+  let rail_low = vecmin(-i(vsup))*1e9
   echo "rail_na = $&rail_low"
-  echo "ibias_na = $&low"
-  echo "ibias_na = $&high"
+  echo "ibias_na = $&core_low"
+  echo "ibias_na = $&core_high"
+else
+  echo "no figures: the core left 60 to 160 nA at $&refused points"
 end
 .endc
 .end

@@ -21,14 +21,35 @@ XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .control
 save v(vref) i(vib)
 dc vsup 1.6 3.0 0.02
-let range = vecmax(v(vref)) - vecmin(v(vref))
-let reg = range/1.4*1000
-let core_na = vecmin(i(vib))*1e9
-echo "core_na = $&core_na"
 
-* Print no figure for a core that is not running
-if core_na > 20
+* Print the core current over the sweep
+let core = i(vib)*1e9
+let core_low = vecmin(core)
+let core_high = vecmax(core)
+echo "core_na = $&core_low"
+echo "core_na = $&core_high"
+
+* Count the points off the running state
+let sweep = "v-sweep"
+let refused = 0
+let index = 0
+while index < length(core)
+  let value = core[index]
+  if value < 60 | value > 160
+    let at = sweep[index]
+    echo "refused: core at $&value nA at $&at V, outside 60 to 160 nA"
+    let refused = refused + 1
+  end
+  let index = index + 1
+end
+
+* Print the figure only from a running core
+if refused = 0
+  let range = vecmax(v(vref)) - vecmin(v(vref))
+  let reg = range/1.4*1000
   echo "reg_mv_per_v = $&reg"
+else
+  echo "no figure: the core left 60 to 160 nA at $&refused points"
 end
 .endc
 .end

@@ -23,12 +23,15 @@ save v(vref) i(vib)
 op
 let core_na = i(vib)*1e9
 echo "core_na = $&core_na"
-ac dec 20 1k 100meg
-meas ac gain_1m find vdb(vref) at=1meg
-let psrr = -gain_1m
 
-* Print no figure for a core that is not running
-if op1.core_na > 20
+* Measure only a running core
+if core_na < 60 | core_na > 160
+  echo "refused: core at $&core_na nA at the operating point, outside 60 to 160 nA"
+  echo "no figure: the core is off its running state"
+else
+  ac dec 20 1k 100meg
+  meas ac gain_1m find vdb(vref) at=1meg
+  let psrr = -gain_1m
   echo "psrr_db = $&psrr"
 end
 .endc

@@ -24,10 +24,11 @@ Iload vref 0 0
 .control
 save v(vref) v(xdut.t0) i(vib)
 dc temp 0 70 1
+
 * Points 0, 27 and 70 are 0, 27 and 70 C
 let element = v(xdut.t0)
 let box_mv = (vecmax(v(vref)) - vecmin(v(vref)))*1000
-let core_na = i(vib)*1e9
+let core = i(vib)*1e9
 let vref = v(vref)
 let element_0 = element[0]
 let element_27 = element[27]
@@ -35,15 +36,21 @@ let element_70 = element[70]
 let vref_0 = vref[0]
 let vref_27 = vref[27]
 let vref_70 = vref[70]
-let core_27 = core_na[27]
-echo "element_0c_v = $&element_0"
-echo "element_27c_v = $&element_27"
-echo "element_70c_v = $&element_70"
-echo "vref_0c_v = $&vref_0"
-echo "vref_27c_v = $&vref_27"
-echo "vref_70c_v = $&vref_70"
-echo "box_mv = $&box_mv"
-echo "core_27c_na = $&core_27"
+let core_27 = core[27]
+
+* Count the points off the running state
+let sweep = "temp-sweep"
+let refused = 0
+let index = 0
+while index < length(core)
+  let value = core[index]
+  if value < 60 | value > 160
+    let at = sweep[index]
+    echo "refused: core at $&value nA at $&at C, outside 60 to 160 nA"
+    let refused = refused + 1
+  end
+  let index = index + 1
+end
 
 * Draw 1 nA from VREF at 27 C for the output resistance
 alter iload dc = 1n
@@ -51,7 +58,39 @@ dc temp 27 27 1
 let loaded = vecmax(v(vref))
 let shift_mv_per_na = (dc1.vref_27 - loaded)*1000
 let rout_mohm = shift_mv_per_na
-echo "shift_mv_per_na = $&shift_mv_per_na"
-echo "rout_mohm = $&rout_mohm"
+let core_loaded = vecmax(i(vib))*1e9
+let refused = dc1.refused
+if core_loaded < 60 | core_loaded > 160
+  echo "refused: core at $&core_loaded nA at 27 C with 1 nA drawn from VREF, outside 60 to 160 nA"
+  let refused = refused + 1
+end
+
+* Print the core current over both analyses
+let core_low = vecmin(dc1.core)
+let core_high = vecmax(dc1.core)
+if core_loaded < core_low
+  let core_low = core_loaded
+end
+if core_loaded > core_high
+  let core_high = core_loaded
+end
+echo "core_na = $&core_low"
+echo "core_na = $&core_high"
+
+* Print the figures only from a running core
+if refused = 0
+  echo "element_0c_v = $&dc1.element_0"
+  echo "element_27c_v = $&dc1.element_27"
+  echo "element_70c_v = $&dc1.element_70"
+  echo "vref_0c_v = $&dc1.vref_0"
+  echo "vref_27c_v = $&dc1.vref_27"
+  echo "vref_70c_v = $&dc1.vref_70"
+  echo "box_mv = $&dc1.box_mv"
+  echo "core_27c_na = $&dc1.core_27"
+  echo "shift_mv_per_na = $&shift_mv_per_na"
+  echo "rout_mohm = $&rout_mohm"
+else
+  echo "no figures: the core left 60 to 160 nA at $&refused points"
+end
 .endc
 .end

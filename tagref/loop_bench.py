@@ -6,12 +6,12 @@ import sys
 import numpy as np
 
 from tagref.measure import MeasureError, loop_gain_db, parse_figures
+from tagref.running import CORE_MAX_NA, CORE_MIN_NA, outside_window
 from tagref.session import BenchError, report, run_ngspice, signoff_environment
 
 CORE = "tagref_core"
 GATE_LINE = "NG"
 PROBE_NODE = "NG_LOOP"
-RUNNING_NA = 20
 
 
 class NetlistError(ValueError):
@@ -111,8 +111,14 @@ def main():
         # Run both probe tests in one session
         text = run_ngspice(folder, "loop", deck, "loop")
 
-        # Combine the two tests
+        # Refuse an operating point off the running state
         core_na = parse_figures(text, "core_na")["core_na"]
+        report("loop", f"core current {core_na:.1f} nA at the operating point")
+        if outside_window([core_na]):
+            report("loop", f"the core carries {core_na:.1f} nA, outside {CORE_MIN_NA} to {CORE_MAX_NA} nA, so the operating point is off its running state")
+            return 1
+
+        # Combine the two tests
         freq, first = read_wrdata(folder / "loop_voltage.txt", ["v", "i"])
         freq2, second = read_wrdata(folder / "loop_current.txt", ["v", "i"])
         if len(freq) != len(freq2) or not np.allclose(freq, freq2):
@@ -122,10 +128,6 @@ def main():
         report("loop", f"failed: {error}")
         return 1
 
-    # Refuse a figure from a core that is not running
-    if core_na < RUNNING_NA:
-        report("loop", f"the core carries {core_na:.3g} nA, so it is not running")
-        return 1
     print(f"gain_db = {gain_db:.4f}")
     print(f"peak_hz = {peak_hz:.6g}")
     print(f"core_na = {core_na:.4f}")
