@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from tagref.measure import MeasureError, parse_figures
+from tagref.running import CORE_MAX_NA, CORE_MIN_NA, running
 from tagref.session import BenchError, report, run_ngspice, signoff_environment
 
 TOP = "tagref"
@@ -12,7 +13,6 @@ TOP_FILE = Path("spice/tagref.spice")
 LV_MODEL = re.compile(r"sg13_lv_[np]mos$")
 MOS_TERMINALS = 4
 GATE_LINES = ("NG", "PG")
-RUNNING_NA = 20
 
 
 class NetlistError(ValueError):
@@ -169,8 +169,8 @@ def main():
         return 1
 
     # Refuse a figure from a core that is not running
-    if figures["core_na"] < RUNNING_NA:
-        report("stress", f"the core carries {figures['core_na']:.3g} nA at the end, so it is not running")
+    if not running(figures["core_na"]):
+        report("stress", f"the core carries {figures['core_na']:.3g} nA at the end, outside {CORE_MIN_NA} to {CORE_MAX_NA} nA, so it is not running")
         return 1
     print(f"lv_max_v = {figures['lv_max_v']:.4f}")
     print(f"core_na = {figures['core_na']:.4f}")
