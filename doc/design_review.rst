@@ -173,3 +173,59 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - minor
      - R_A and R_B are rhigh strips of 0.5 µm. The drawn core is 0.031 mm².
      - layout (signoff/tagref_core.toml)
+   * - R26
+     - A kick into a stopped core with the rail up lifts VREF to 1.22 V at fast (1.3 to 1.7 V in
+       other runs). The stress bench had no kick, and a stress run with a kick stopped with
+       'timestep too small' at tt.
+     - serious
+     - The stress bench now holds both gate lines at their off rails for 20 µs with the rail up,
+       and the overshoot rows judge every start-up and restart case. The fix, a limited injection
+       into NG only, is not built yet, so stress stands in signoff/pending (the bench stops at tt
+       and fast) with the overshoot rows.
+     - rows stress, overshoot_startup, overshoot_restart (pending)
+   * - R27
+     - Below the supply range VREF rises: 0.75 V near 1.36 V at slow, a step of 117 mV with 20 to
+       30 mV of hysteresis.
+     - moderate
+     - The sweep bench takes the rail from the corner's supply to 0 V and back in 1 ms each way.
+       VREF peaks 101.6, 130.9 and 64.2 mV above its settled value at tt, slow and fast, near 1.32 V
+       on the way back up. The branch that leaves saturation first is not isolated yet, and the
+       stall detector's push into NG is the suspect.
+     - row overshoot_sweep (pending)
+   * - R28
+     - The start-up's node X stops ngspice's transient with the configuration's options in
+       brown-outs and ramps, and the restart and stress decks passed only with abstol and chgtol
+       tightened in the deck.
+     - serious
+     - Every deck now runs with the options of signoff/tagref.toml alone. The restart deck then
+       stops at every corner and the stress deck at tt and fast, and the brown-out sweep stops at
+       two depths each at slow and fast. The start-up without such a node is not built yet, so
+       the restart rows and stress stand in signoff/pending.
+     - restart, stress and brown-out benches; rows restart_zero, restart_dip, restart_brownout,
+       restart_kick, stress (pending)
+   * - R29
+     - A DC solve can land off the running state (IBIAS 246 nA at tt, 1.6 V and 0 C; VREF 1.04 V
+       at codes +1 and +9 at fast), and a DC bench that lands there prints a false figure.
+     - moderate
+     - The bias, line, psrr, spread, core, loop and trim benches print the core current beside
+       each figure and print no figure when it leaves 60 to 160 nA at any point. The trim bench
+       solves a refused point again from a power-up transient and uses it only if it has settled
+       inside the window. No point was refused at tt, slow or fast, with 30 samples of the bias
+       bench at each corner and of the trim bench at fast.
+     - bias, line, psrr, spread, loop and trim benches; core bench of the drawn core
+   * - R31
+     - A bound of VREF ≤ 0.66 V fails at slow with no overshoot at all, because the centre code
+       settles at 0.644 V nominally and up to 0.6635 V with mismatch.
+     - serious
+     - The bound is on the overshoot: at most 10 mV above the value that VREF settles to in each
+       case, with no clamp.
+     - rows overshoot_startup, overshoot_restart, overshoot_sweep (pending)
+   * - R32
+     - An injection limited by charge neither bounds VREF nor acts in DC. Charge pulled from PG
+       returns 1:1 into C_F, and the stall push (570 nA at fast) lifts VREF the same way.
+     - serious
+     - Not built yet. One attempt, an injection from a current-limited PMOS stack through an
+       hv NMOS diode into NG, with a leakage-held release line, settled every restart in scratch
+       runs but did not re-arm after the kick in the restart bench at any corner and overshot the
+       supply ramps by up to 40 mV at slow and 82 mV at fast (doc/notes.md). The present start-up stays in the design.
+     - rows startup_10us, startup_1ms, restart_*, overshoot rows

@@ -90,7 +90,8 @@ of M2 (and the cascode-bias sink) on the NMOS gate line, leaving every diode clo
 
 With the throw-away start-up, the psrr, loop and supply benches printed passing figures at slow
 while the core carried no current. Every DC and AC bench and both command benches now print no
-figure when the core carries less than 20 nA.
+figure when the core carries less than 20 nA. The DC and AC benches now refuse a core current
+outside 60 to 160 nA at any point of their sweeps (Running state in DC, below).
 
 ### Stress bench stopped on a trim step
 
@@ -260,6 +261,55 @@ The spread bench's 1 nA point at first read the unloaded VREF from the current p
 the second analysis no longer holds it, and ngspice stopped on an invalid expression. The bench
 now reads it as dc1.vref_27.
 
+### Restart and stress decks stopped with the configuration's options
+
+With abstol and chgtol dropped from the decks, so that they carry only the options of
+signoff/tagref.toml, the restart deck stopped with 'timestep too small' at every corner (tt at
+1371 µs on the kick release, slow at 1370 µs, fast at 334 µs on the return ramp of the rail
+collapse), and the stress deck stopped at tt and fast on the return after its rail collapse. The
+cause is the start-up's node X, picoamps into femtofarads. The decks stay as they are, and the rows
+stand in signoff/pending until the start-up is replaced.
+
+### A restart case with a dead core passed its row
+
+The restart deck prints one overshoot figure for each of its four cases under one name. A case
+whose core never started printed nothing, and the row was judged on the other three. Each case
+now prints `overshoot_mv = none` when its settled VREF lies outside 0.54 to 0.66 V, and the row
+fails with no value.
+
+### Brown-out summary lost on a stopped run
+
+When signoff exited 1 on a stopped depth, make stopped before it printed the per-depth summary.
+The target now prints the summary for every corner and then exits with signoff's status.
+
+### Transient operating point stopped in the trim bench
+
+Forcing ngspice's transient operating point (`optran`) for a refused trim point stopped with
+'Transient op failed, timestep too small' at fast, 1.6 V and 0 C, and a power-up transient with
+abstol 1e-15 and chgtol 1e-16 stopped at tt on node trim4. The bench now solves a refused point
+again with a plain power-up transient at a 0.02 µs step and the configuration's options.
+
+### Trim sweep file read by the model records
+
+The trim bench's sweep file gained the core current as a third column, and the model records,
+which read the same two-column format, failed five tests. The raw sweep with the current now goes
+to sweep_dc.txt, and sweep.txt keeps two columns.
+
+### Start-up with a leakage-held release line
+
+A start-up of 24 devices was tried in place of the present one. A four-deep stack of hv PMOS
+0.3/100 with the gates at VSS (10 nA at slow, 57 nA at fast) feeds an hv NMOS diode into NG
+through a switch on a release line S. A 1/100 PMOS copy of the mirror pulls S to VDD once the core
+runs, an off hv NMOS (10/0.45) pulls it down by its leakage, and a 40 fF capacitor from PG couples
+a rising PG into a pull-down of S. A 1:1 copy of the diode also pulled PG into NG. In the sign-off
+configuration (`signoff sim signoff/tagref.toml restart --corner tt,slow,fast`) it settled the
+collapse, dip and brown-out in 21 to 94 µs with at most 81 mV of overshoot, gave 1.2 to 1.7 nA of
+start-up current and 0.9 to 1.2 mV over the rail sweep, but it never re-armed after the kick at
+any corner, so the stress bench ended with a dead core, and it overshot the supply ramps by up to 40 mV
+at slow and 82 mV at fast. Scratch runs of the same netlist with every node saved had re-armed after the kick in 112 to
+152 µs, so the re-arming rested on the coupled edge and the time step. It also pulls on PG, which
+R32 rules out, and rests on a leakage, which R18 rules out. It was not taken into the design.
+
 ## Crossing runs
 
 Each block's shortest benches were run once outside CI at the crossings that the three signed-off
@@ -384,6 +434,11 @@ With the pull-down of the next section, the sweep ran again at tt and slow
 Every depth came back to the VREF that it left. Depths of 0 to 0.8 V now settle within 2.3 µs of
 each other at tt and 12 µs at slow. 0.7 V stays the restart bench's case, within 2.1 µs of the
 worst depth at both corners.
+
+With the decks on the configuration's options alone (`make brownout`, tt, slow and fast), tt ran
+every depth, with its worst settling 57.2 µs at 0.1 V. Two depths stopped with 'timestep too
+small' at slow (0 V and 0.5 V) and two at fast (0 V and 0.1 V). The worst completed depths settled
+in 65.1 µs at slow (0.4 V) and 45.5 µs at fast (0.2 V).
 
 ## Idle detector's pull-down
 
@@ -625,3 +680,15 @@ fast, 6 samples need the end code +15, and in 3 of them (samples 16, 92 and 193)
 at 27 C stays 5.0 to 8.1 mV below 0.600 V. Sample 193 gives the lowest trimmed point of the
 record, 0.3 mV inside vref_low. The fast half of the macro's 300-sample trim run has not been run,
 so the model is the only 300-sample record of the trimmed output at tt and fast.
+
+## Running state in DC
+
+Every DC and AC bench prints the core current (core_na, the current in the IBIAS load) beside its
+figures, its smallest and largest value over a sweep. A point outside 60 to 160 nA voids the
+bench's figures. The trim bench solves such a point again from a power-up transient and uses it
+only if VREF has moved by less than 0.1 mV over its last 0.2 ms and the core lies inside the
+window. With `signoff sim signoff/tagref.toml BENCH --corner C` on commit f202dbb, no point was
+refused at tt, slow or fast in the bias (30 samples), line, psrr, spread, loop and trim benches
+(30 samples at fast), nor in the drawn core's bench. The core ranged over 79.5 to 129.6 nA, and the
+highest VREF at any code of the 30 fast trim samples was 0.633 V. The false states of 246 nA and
+1.04 V that a held-out deck had found did not recur in these benches.
