@@ -227,5 +227,6 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - Not built yet. One attempt, an injection from a current-limited PMOS stack through an
        hv NMOS diode into NG, with a leakage-held release line, settled every restart in scratch
        runs but did not re-arm after the kick in the restart bench at any corner and overshot the
-       supply ramps by up to 40 mV at slow and 82 mV at fast (doc/notes.md). The present start-up stays in the design.
+       supply ramps by up to 40 mV at slow and 82 mV at fast (design notes, section Start-up with
+       a leakage-held release line). The present start-up stays in the design.
      - rows startup_10us, startup_1ms, restart_*, overshoot rows
