@@ -57,10 +57,17 @@ samples where a row asks for them. tagref_core is simulated as extracted from it
 (capacitance only), and the other leaves as schematics with junction areas and estimated wire
 loads. Every row but model_agreement judges the transistor netlist, and model_agreement compares
 the Verilog-A model with it. Rows that are not met stand in signoff/pending with their reasons.
-The rows stress, restart_zero, restart_dip, restart_brownout, restart_kick and ibias_core are the
-project's own.
+The rows stress, restart_zero, restart_dip, restart_brownout, restart_kick, overshoot_startup,
+overshoot_restart, overshoot_sweep and ibias_core are the project's own.
 
-Every row but tc is met at every corner. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
+Every locked row but tc is met at every corner. Every deck now runs with the configuration's
+options alone, and the present start-up stops the restart deck at every corner and the stress
+deck at tt and fast with 'timestep too small', so the restart rows and stress stand in
+signoff/pending. The start-up also overshoots: VREF rises up to 243 mV above its settled value
+after a supply ramp, over 300 mV after a restart and up to 131 mV while the rail sweeps to 0 V and
+back, against the 10 mV of the overshoot rows. A limited, level-sensed injection into NG is the
+fix, and it is not built yet. Every DC and AC bench prints the core current beside its figures and
+refuses a point outside 60 to 160 nA. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
 and 313 ppm/C at fast: a single PTAT trim at 27 C adds a slope when it removes the ±43 mV by which
 the untrimmed output moves at those corners. The analysis and three recorded attempts are in
 doc/attempts/, and the corner spread of the summing elements that were compared is in
@@ -129,7 +136,7 @@ Runs too long for CI are make targets, and their results are in doc/notes.md:
 
 | Target | Run |
 |---|---|
-| `make brownout` | the brown-out depth sweep, 0 to 1.5 V for 50 µs, at tt and slow |
+| `make brownout` | the brown-out depth sweep, 0 to 1.5 V for 50 µs, at tt, slow and fast |
 | `make mismatch` | the bias and trim benches with 300 fixed-seed samples at each corner |
 | `make records` | the model records: the fitted model's trim transfer, production trim and trimmed box on a fine grid, at tt, slow, fast and the seven crossing corners |
 | `make records-mismatch` | the model records with 300 fixed-seed samples at tt, slow and fast |
