@@ -135,16 +135,22 @@ def parse_figures(text, names):
             continue
         if name in figures:
             raise MeasureError(f"line {number}: figure {name} is printed twice")
-        tokens = rest.split()
-        try:
-            figures[name] = float(tokens[0])
-        except (IndexError, ValueError):
-            raise MeasureError(f"line {number}: value {rest.strip()!r} of {name} is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise MeasureError(f"line {number}: value {rest.strip()!r} of {name} is not finite")
+        figures[name] = read_value(rest, name, number)
 
     # Check that nothing is missing
     missing = [name for name in names if name not in figures]
     if missing:
         raise MeasureError(f"no value printed for {', '.join(missing)}")
     return {name: figures[name] for name in names}
+
+
+def read_value(rest, name, number):
+    # Read the first token after the equals sign
+    tokens = rest.split()
+    try:
+        value = float(tokens[0])
+    except (IndexError, ValueError):
+        raise MeasureError(f"line {number}: value {rest.strip()!r} of {name} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"line {number}: value {rest.strip()!r} of {name} is not finite")
+    return value

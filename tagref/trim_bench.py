@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from tagref.measure import MeasureError, box_tc_ppm, largest_step_mv, parse_figures, span_mv
+from tagref.measure import MeasureError, box_tc_ppm, largest_step_mv, parse_figures, read_value, span_mv
 from tagref.running import CORE_MAX_NA, CORE_MIN_NA, core_range, outside_window
 from tagref.session import BenchError, report as session_report, run_ngspice as run_session
 from tagref.trim import CODE_TEXT, CODES, TrimError, code_to_pins, parse_measurements, select_code
@@ -143,14 +143,7 @@ def parse_code_currents(text):
         if code in currents:
             raise MeasureError(f"line {number}: the core current of code {code} is printed twice")
 
-        # Read the first token after the equals sign
-        tokens = rest.split()
-        try:
-            currents[code] = float(tokens[0])
-        except (IndexError, ValueError):
-            raise MeasureError(f"line {number}: value {rest.strip()!r} of {name.strip()} is not a number") from None
-        if not math.isfinite(currents[code]):
-            raise MeasureError(f"line {number}: value {rest.strip()!r} of {name.strip()} is not finite")
+        currents[code] = read_value(rest, name.strip(), number)
 
     missing = [code for code in CODES if code not in currents]
     if missing:
