@@ -54,7 +54,8 @@ def logged_values(row, corner, run=RUN):
         for log in ("run.log", "command.log"):
             path = folder / log
             if path.exists():
-                values += [float(value) for value in pattern.findall(path.read_text(errors="replace"))]
+                # A case that printed "none" has no figure to show
+                values += [float(value) for value in pattern.findall(path.read_text(errors="replace")) if value != "none"]
     return values
 
 
