@@ -67,7 +67,8 @@ signoff/pending. The start-up also overshoots: VREF rises up to 243 mV above its
 after a supply ramp, over 300 mV after a restart and up to 131 mV while the rail sweeps to 0 V and
 back, against the 10 mV of the overshoot rows. A limited, level-sensed injection into NG is the
 fix, and it is not built yet. Every DC and AC bench prints the core current beside its figures and
-refuses a point outside 60 to 160 nA. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
+refuses a point outside 60 to 160 nA. In a row whose status is error, the figures shown were
+printed before the simulator stopped, and signoff voids them. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
 and 313 ppm/C at fast: a single PTAT trim at 27 C adds a slope when it removes the ±43 mV by which
 the untrimmed output moves at those corners. The analysis and three recorded attempts are in
 doc/attempts/, and the corner spread of the summing elements that were compared is in

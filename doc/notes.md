@@ -298,17 +298,24 @@ to sweep_dc.txt, and sweep.txt keeps two columns.
 ### Start-up with a leakage-held release line
 
 A start-up of 24 devices was tried in place of the present one. A four-deep stack of hv PMOS
-0.3/100 with the gates at VSS (10 nA at slow, 57 nA at fast) feeds an hv NMOS diode into NG
-through a switch on a release line S. A 1/100 PMOS copy of the mirror pulls S to VDD once the core
-runs, an off hv NMOS (10/0.45) pulls it down by its leakage, and a 40 fF capacitor from PG couples
-a rising PG into a pull-down of S. A 1:1 copy of the diode also pulled PG into NG. In the sign-off
+0.3/100 with the gates at VSS (10 nA at slow, 57 nA at fast) feeds an hv NMOS diode into NG through
+a switch on a release line S. A 1/100 PMOS copy of the mirror pulls S to VDD once the core runs, an
+off hv NMOS (10/0.45) pulls it down by its leakage, and a 40 fF capacitor from PG couples a rising
+PG into a pull-down of S. A 1:1 copy of the diode also pulled PG into NG. In the sign-off
 configuration (`signoff sim signoff/tagref.toml restart --corner tt,slow,fast`) it settled the
 collapse, dip and brown-out in 21 to 94 µs with at most 81 mV of overshoot, gave 1.2 to 1.7 nA of
-start-up current and 0.9 to 1.2 mV over the rail sweep, but it never re-armed after the kick at
-any corner, so the stress bench ended with a dead core, and it overshot the supply ramps by up to 40 mV
-at slow and 82 mV at fast. Scratch runs of the same netlist with every node saved had re-armed after the kick in 112 to
-152 µs, so the re-arming rested on the coupled edge and the time step. It also pulls on PG, which
-R32 rules out, and rests on a leakage, which R18 rules out. It was not taken into the design.
+start-up current and 0.9 to 1.2 mV over the rail sweep, but it never re-armed after the kick at any
+corner, so the stress bench ended with a dead core, and it overshot the supply ramps by up to 40 mV
+at slow and 82 mV at fast. Scratch runs of the same netlist with every node saved had re-armed
+after the kick in 112 to 152 µs, so the re-arming rested on the coupled edge and the time step. It
+also pulls on PG, which R32 rules out, and rests on a leakage, which R18 rules out. It was not
+taken into the design.
+
+### Results table stopped on a case with no figure
+
+tools/results.py read every logged value of a row as a number, and the restart deck's
+`overshoot_mv = none` for a case with a dead core stopped it with a ValueError. It now skips such a
+value, and the row shows the remaining figures with its failing status.
 
 ## Crossing runs
 
