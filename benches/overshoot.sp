@@ -18,14 +18,14 @@ Vstartup_dd_slow VDD_slow startup_dd_slow 0
 Vstartup_ss_slow startup_ss_slow 0 0
 
 * leaves as in the top level, 10 us ramp
-Xstartup_fast startup_dd_fast startup_ss_fast PG_fast NG_fast tagref_startup
-Xcore_fast VDD_fast 0 VREF_fast IBIAS_fast PG_fast NG_fast T0_fast T1_fast T2_fast T3_fast T4_fast T5_fast tagref_core
+Xstartup_fast startup_dd_fast startup_ss_fast PG_fast NG_fast VCN_fast VCP_fast tagref_startup
+Xcore_fast VDD_fast 0 VREF_fast IBIAS_fast PG_fast NG_fast VCN_fast VCP_fast T0_fast T1_fast T2_fast T3_fast T4_fast T5_fast tagref_core
 Xtrim_fast VDD_fast 0 PG_fast TRIM4_fast TRIM3_fast TRIM2_fast TRIM1_fast TRIM0_fast T0_fast T1_fast T2_fast T3_fast T4_fast T5_fast tagref_trim
 Xfilter_fast VREF_fast 0 tagref_filter
 
 * leaves as in the top level, 1 ms ramp
-Xstartup_slow startup_dd_slow startup_ss_slow PG_slow NG_slow tagref_startup
-Xcore_slow VDD_slow 0 VREF_slow IBIAS_slow PG_slow NG_slow T0_slow T1_slow T2_slow T3_slow T4_slow T5_slow tagref_core
+Xstartup_slow startup_dd_slow startup_ss_slow PG_slow NG_slow VCN_slow VCP_slow tagref_startup
+Xcore_slow VDD_slow 0 VREF_slow IBIAS_slow PG_slow NG_slow VCN_slow VCP_slow T0_slow T1_slow T2_slow T3_slow T4_slow T5_slow tagref_core
 Xtrim_slow VDD_slow 0 PG_slow TRIM4_slow TRIM3_slow TRIM2_slow TRIM1_slow TRIM0_slow T0_slow T1_slow T2_slow T3_slow T4_slow T5_slow tagref_trim
 Xfilter_slow VREF_slow 0 tagref_filter
 

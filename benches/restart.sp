@@ -23,8 +23,8 @@ XMkick_ng NG kick 0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMkick_pg PG kick_bar VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * leaves as in the top level
-Xstartup startup_dd startup_ss PG NG tagref_startup
-Xcore VDD 0 VREF IBIAS PG NG T0 T1 T2 T3 T4 T5 tagref_core
+Xstartup startup_dd startup_ss PG NG VCN VCP tagref_startup
+Xcore VDD 0 VREF IBIAS PG NG VCN VCP T0 T1 T2 T3 T4 T5 tagref_core
 Xtrim VDD 0 PG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T0 T1 T2 T3 T4 T5 tagref_trim
 Xfilter VREF 0 tagref_filter
 

@@ -14,8 +14,8 @@ Vstartup_dd VDD startup_dd 0
 Vstartup_ss startup_ss 0 0
 
 * leaves as in the top level
-Xstartup startup_dd startup_ss PG NG tagref_startup
-Xcore VDD 0 VREF IBIAS PG NG T0 T1 T2 T3 T4 T5 tagref_core
+Xstartup startup_dd startup_ss PG NG VCN VCP tagref_startup
+Xcore VDD 0 VREF IBIAS PG NG VCN VCP T0 T1 T2 T3 T4 T5 tagref_core
 Xtrim VDD 0 PG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T0 T1 T2 T3 T4 T5 tagref_trim
 Xfilter VREF 0 tagref_filter
 

@@ -28,7 +28,7 @@ DEVICE_GAP = 1.6
 RING_CLEARANCE = 1.2
 BAND_GAP = 2.5
 
-PORTS = ["VDD", "VSS", "VREF", "IBIAS", "PG", "NG", "T0", "T1", "T2", "T3", "T4", "T5"]
+PORTS = ["VDD", "VSS", "VREF", "IBIAS", "PG", "NG", "vcn", "vcp", "T0", "T1", "T2", "T3", "T4", "T5"]
 OUTPUT = "build/layout/tagref_core.gds"
 
 layout = pya.Layout()

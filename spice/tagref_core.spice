@@ -1,6 +1,6 @@
 * tagref core
 
-.subckt tagref_core VDD VSS VREF IBIAS PG NG T0 T1 T2 T3 T4 T5
+.subckt tagref_core VDD VSS VREF IBIAS PG NG vcn vcp T0 T1 T2 T3 T4 T5
 
 * PMOS mirror
 XMP2 p2 PG VDD VDD sg13_hv_pmos w=3u l=15u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ diode side, 3/15 keeps the four copies within 0.5 %

@@ -1,66 +1,56 @@
 * tagref start-up
+*
+* A limited current into NG, and a smaller one into the NMOS cascode line VCN, for as long as
+* the core carries less than about a fifteenth of its injection through PG. Both injections are
+* gated by level, so the start-up acts in DC and after every restart. It never pulls on PG, and it
+* releases before M2 can carry more than the final core current.
 
-.subckt tagref_startup VDD VSS PG NG
+.subckt tagref_startup VDD VSS PG NG VCN VCP
 
-* detect an idle core, PG near VDD, and pull PG into NG
-XMSEN X PG VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/27 copy, nA that hold X at VDD against XMPDX's leak while the core runs
-XMPDX X Z VSS VSS sg13_hv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ wide and short, 9 nA at Z = 0.3 V at fast, 8 pA with Z at VSS
-XMIPX Y X VDD VDD sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong pull-up, high trip re-arms after a dip
-XMINX Y X VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ weak against XMIPX
-XMINJ PG Y NG VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ uA pulse, enough to drag PG down at once
+* running detector: a copy of the PMOS mirror against a copy of M1
+* E rises when the mirror's copy beats the M1 copy, that is when the core's own current exceeds
+* the injection divided by 15 (80/5 - 1). Injection into NG counts in the M1 copy only, so the
+* detector cannot release on the injection itself.
+XMPE pe PG VDD VDD sg13_hv_pmos w=0.3u l=7.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/5 of a mirror device, 20 nA of pull-up when the core runs
+XMPEC E VCP pe VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ on the core's cascode line, off when the cascodes are off, so a stalled core with PG low still reads idle
+XMNC E VCN e1 VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ hv cascode keeps XMNE's drain under 0.6 V
+XMNE e1 NG VSS VSS sg13_lv_nmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/83 of M1, same device kind, 1.2 to 1.6 nA once settled, the only settled current
+XCE E VSS cap_cmim w=5u l=5u $ about 40 fF, holds E low while the rail ramps, so a power-up starts injecting
 
-* detect a stalled core, PG near VSS with the cascodes off
-XMPW1 W1 PG VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ five in series copy 1/200 of the core
-XMPW2 W2 PG W1 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMPW3 W3 PG W2 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMPW4 W4 PG W3 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMPW5 W PG W4 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMPW1
-XMSN W PG VSS VSS sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trips near PG = 0.5 V at slow
-XMIPW WB W VDD VDD sg13_hv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plain inverter
-XMINW WB W VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ plain inverter
+* inverter: injection on while E is low
+XMIP F E VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so the crossing current stays small while E slews
+XMIN F E VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ as XMIP
 
-* push current into NG while stalled
-XMPUSH NG WB VDD VDD sg13_hv_pmos w=0.3u l=40u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 100 nA at slow, 570 nA at fast
+* injection into NG, 10 nA at 1.6 V to 57 nA at 3.0 V
+* The switches sit at the bottom, so a release leaves the stack's channel charge on its own
+* nodes instead of dumping it into NG. Each stack device has its own n-well with its bulk on its
+* source: with one n-well on VDD, a stack of this length stopped the transient ('timestep too
+* small') in the restart deck.
+XMA1 a1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one of four in series, the stack sets the injection from the rail alone
+XMA2 a2 VSS a1 a1 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMA1
+XMA3 a3 VSS a2 a2 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMA1
+XMA4 j VSS a3 a3 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMA1
+XMSN j F NG VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, off with F at VSS since NG sits above it
 
-* drive the idle detector's pull-down
-* While the core runs, XMHZ holds Z at VSS and XMDMP carries the refill current of R. When NG falls
-* by its running VGS (0.13 V at fast, 0.22 V at slow), XMDMP conducts 20 to 1000 times more and
-* moves R's charge onto Z at once, so re-arming follows the core's own gate line, not a leakage.
-XMHZ Z NG VSS VSS sg13_lv_nmos w=0.3u l=32u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/33 copy of M1, 3 nA against XMDMP's 0.3 nA, leaks 0.35 nA at fast with NG at VSS
-XMDMP Z NG R VDD sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ body at VDD, the body effect keeps R near 1 V at every corner
-
-* refill R while the core runs
-XMRF1 R1 PG VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ ten in series copy 1/400 of the core, about 0.3 nA at fast, and refill R after a restart
-XMRF2 R2 PG R1 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF3 R3 PG R2 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF4 R4 PG R3 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF5 R5 PG R4 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF6 R6 PG R5 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF7 R7 PG R6 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF8 R8 PG R7 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF9 R9 PG R8 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XMRF10 R PG R9 VDD sg13_hv_pmos w=0.3u l=60u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMRF1
-XCR R VSS cap_cmim w=7u l=7u $ 75 fF against Z's 8 fF, so a 0.1 V drop of R lifts Z by about 1 V
-
-* hold R up while the core is off
-* Gate tunnelling through three lv PMOS, about 0.7 pA at slow and 0.1 nA at fast, is the only
-* current that the start-up needs with no bias. Three in series keep each under 1.0 V at 3.0 V.
-XMTN1 VDD S1 VDD VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 um2, tunnelling current only
-XMTN2 S1 S2 S1 S1 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMTN1, own n-well
-XMTN3 S2 R S2 S2 sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMTN1, own n-well
-
-* hold the power-up state during fast ramps
-XCX X VSS cap_cmim w=7u l=7u $ X starts low
-XCY Y VDD cap_cmim w=7u l=7u $ Y follows VDD
-XCW W VDD cap_cmim w=7u l=7u $ W follows VDD
-XCWB WB VSS cap_cmim w=7u l=7u $ WB starts low
+* injection into VCN, 5 to 28 nA
+* Without it the NMOS cascodes of M2 and of the cascode bias stay off at slow, and NG alone
+* cannot start the core.
+XMB1 b1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one of eight in series, half the NG injection
+XMB2 b2 VSS b1 b1 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMB3 b3 VSS b2 b2 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMB4 b4 VSS b3 b3 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMB5 b5 VSS b4 b4 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMB6 b6 VSS b5 b5 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMB7 b7 VSS b6 b6 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMB8 jv VSS b7 b7 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMSV jv F VCN VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, as XMSN
 
 * estimated wire loads
-XLX X VSS cparasitic c=2f $ short local wire
-XLY Y VSS cparasitic c=2f $ short local wire
-XLW W VSS cparasitic c=2f $ short local wire
-XLWB WB VSS cparasitic c=2f $ short local wire
-XLZ Z VSS cparasitic c=2f $ short local wire
-XLR R VSS cparasitic c=2f $ short local wire
+XLE E VSS cparasitic c=2f $ short local wire
+XLF F VSS cparasitic c=2f $ short local wire
+XLP pe VSS cparasitic c=2f $ short local wire
+XLE1 e1 VSS cparasitic c=2f $ short local wire
+XLJ j VSS cparasitic c=2f $ short local wire
+XLJV jv VSS cparasitic c=2f $ short local wire
 
 .ends tagref_startup

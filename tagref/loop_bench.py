@@ -68,8 +68,8 @@ Vsup sup 0 {{vdd}}
 Rsup sup vdd 10
 
 * Leaves as in the top level, with the probe between the gate line and its gates
-Xstartup vdd 0 pg ng tagref_startup
-Xcore vdd 0 vref ibias pg ng t0 t1 t2 t3 t4 t5 ngx tagref_core_probed
+Xstartup vdd 0 pg ng vcn vcp tagref_startup
+Xcore vdd 0 vref ibias pg ng vcn vcp t0 t1 t2 t3 t4 t5 ngx tagref_core_probed
 Xtrim vdd 0 pg trim4 trim3 trim2 trim1 trim0 t0 t1 t2 t3 t4 t5 tagref_trim
 Xfilter vref 0 tagref_filter
 Vloop ngx ng dc 0 ac 0

@@ -145,10 +145,10 @@ def piece_deck(header, netlist, core, switches):
     lines = ["* tagref model pieces", f'.include "{header}"', f'.include "{netlist}"', "", *bias, "", *core.element_lines(), ""]
 
     # Run the core with its start-up, the summing copy into a held VREF and IBIAS into a diode
-    nets = {"VDD": "vdd", "VSS": "0", "VREF": "vsum", "IBIAS": "ibias", "PG": "pg", "NG": "ng"}
+    nets = {"VDD": "vdd", "VSS": "0", "VREF": "vsum", "IBIAS": "ibias", "PG": "pg", "NG": "ng", "vcn": "vcn", "vcp": "vcp"}
     lines += [
         "Vvdd vdd 0 2.3",
-        "Xstart vdd 0 pg ng tagref_startup",
+        "Xstart vdd 0 pg ng vcn vcp tagref_startup",
         f"Xbias {' '.join(nets[port] for port in bias_ports)} {CORE}_bias",
         f"Vsum vsum 0 {SUM_LEVEL}",
         "Vibias ibias diode 0",

@@ -79,7 +79,7 @@ def test_kick_lands_on_the_gate_lines():
 
 
 def test_kick_without_gate_line_fails():
-    text = small_netlist().replace("Xstartup VDD VSS PG NG", "Xstartup VDD VSS PG NX").replace("PG NG T0", "PG NX T0")
+    text = small_netlist().replace("Xstartup VDD VSS PG NG", "Xstartup VDD VSS PG NX").replace("PG NG VCN VCP T0", "PG NX VCN VCP T0")
     with pytest.raises(NetlistError, match="NG"):
         gate_lines(read_subcircuits(text), "tagref", "xdut.")
 

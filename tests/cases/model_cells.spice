@@ -1,5 +1,5 @@
 * Small tagref core and trim for the piece tests
-.subckt tagref_core VDD VSS VREF IBIAS PG NG T0 T1 T2 T3 T4 T5
+.subckt tagref_core VDD VSS VREF IBIAS PG NG vcn vcp T0 T1 T2 T3 T4 T5
 XMP2 p2 PG VDD VDD sg13_hv_pmos w=3u l=15u
 XMPC2 PG vcp p2 VDD sg13_hv_pmos w=4u l=2u
 XMPS ps PG VDD VDD sg13_hv_pmos w=3u l=15u
