@@ -52,7 +52,7 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - Settling measured against the run's own last value passes a core that never starts.
      - moderate
      - The start-up benches print no settling time unless the final VREF lies in 0.54 to 0.66 V.
-     - startup benches, and the planted fault tests/faults/startup_sense_cut.patch
+     - startup benches, and the planted fault tests/faults/startup_vcn_switch.patch
    * - R7
      - One branch that stacks both cascode biases needs about 1.9 V at slow and 0 C, so the
        cascodes drop out at 1.6 V.
