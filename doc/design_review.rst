@@ -179,30 +179,32 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        'timestep too small' at tt.
      - serious
      - The stress bench now holds both gate lines at their off rails for 20 µs with the rail up,
-       and the overshoot rows judge every start-up and restart case. The fix, a limited injection
-       into NG only, is not built yet, so stress stands in signoff/pending (the bench stops at tt
-       and fast) with the overshoot rows.
-     - rows stress, overshoot_startup, overshoot_restart (pending)
+       and the overshoot rows judge every start-up and restart case. The start-up now injects a
+       limited current into NG, and a smaller one into VCN, released by level; it never pulls PG.
+       A kick no longer lifts VREF, but the core stays off after it at every corner, because no
+       leak-free idle current fits the 5 nA start-up limit (design notes, section The kick case),
+       so stress and restart_kick stand in signoff/pending.
+     - rows stress, restart_kick (pending), overshoot_startup
    * - R27
      - Below the supply range VREF rises: 0.75 V near 1.36 V at slow, a step of 117 mV with 20 to
        30 mV of hysteresis.
      - moderate
      - The sweep bench takes the rail from the corner's supply to 0 V and back in 1 ms each way.
-       VREF peaks 101.6, 130.9 and 64.2 mV above its settled value at tt, slow and fast, near 1.32 V
-       on the way back up. The branch that leaves saturation first is not isolated yet, and the
-       stall detector's push into NG is the suspect.
-     - row overshoot_sweep (pending)
+       With the old start-up VREF peaked 101.6, 130.9 and 64.2 mV above its settled value near
+       1.32 V on the way back up. A behavioural start-up that only injects into NG gave 1.0, 0.8
+       and 1.1 mV in the same deck, so the rise came from the old start-up's injection and stall
+       push, not from a core branch. The new start-up gives 1.0, 0.8 and 1.1 mV.
+     - row overshoot_sweep
    * - R28
      - The start-up's node X stops ngspice's transient with the configuration's options in
        brown-outs and ramps, and the restart and stress decks passed only with abstol and chgtol
        tightened in the deck.
      - serious
-     - Every deck now runs with the options of signoff/tagref.toml alone. The restart deck then
-       stops at every corner and the stress deck at tt and fast, and the brown-out sweep stops at
-       two depths each at slow and fast. The start-up without such a node is not built yet, so
-       the restart rows and stress stand in signoff/pending.
-     - restart, stress and brown-out benches; rows restart_zero, restart_dip, restart_brownout,
-       restart_kick, stress (pending)
+     - Every deck now runs with the options of signoff/tagref.toml alone. The new start-up has
+       no node of femtofarads driven by picoamps: its stacks sit in n-wells of their own and every
+       internal node carries a wire load. The restart, overshoot, sweep and start-up benches ran
+       without a stop at tt, slow and fast (design notes, section Start-up without overshoot).
+     - restart, stress and brown-out benches; rows restart_zero, restart_dip, restart_brownout
    * - R29
      - A DC solve can land off the running state (IBIAS 246 nA at tt, 1.6 V and 0 C; VREF 1.04 V
        at codes +1 and +9 at fast), and a DC bench that lands there prints a false figure.
@@ -218,15 +220,18 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        settles at 0.644 V nominally and up to 0.6635 V with mismatch.
      - serious
      - The bound is on the overshoot: at most 10 mV above the value that VREF settles to in each
-       case, with no clamp.
-     - rows overshoot_startup, overshoot_restart, overshoot_sweep (pending)
+       case, with no clamp. overshoot_startup and overshoot_sweep are met at every corner;
+       overshoot_restart misses on the kick (no figure) and on the dip at fast (36.9 mV, from the
+       core and the ladder switches, not the start-up).
+     - rows overshoot_startup, overshoot_sweep, overshoot_restart (pending)
    * - R32
      - An injection limited by charge neither bounds VREF nor acts in DC. Charge pulled from PG
        returns 1:1 into C_F, and the stall push (570 nA at fast) lifts VREF the same way.
      - serious
-     - Not built yet. One attempt, an injection from a current-limited PMOS stack through an
-       hv NMOS diode into NG, with a leakage-held release line, settled every restart in scratch
-       runs but did not re-arm after the kick in the restart bench at any corner and overshot the
-       supply ramps by up to 40 mV at slow and 82 mV at fast (design notes, section Start-up with
-       a leakage-held release line). The present start-up stays in the design.
+     - Built: 10 to 57 nA into NG and half that into VCN from rail-limited stacks, switched by a
+       detector that compares a mirror copy under a VCP cascode with an M1 copy, so it releases
+       once the core's own current passes a fifteenth of the injection. Settling after a 10 µs
+       ramp is 89, 149 and 65 µs at tt, slow and fast, the start-up draws 1.8, 1.1 and 3.0 nA once
+       settled, and VREF overshoots the ramps by at most 1.1 mV (design notes, section Start-up
+       without overshoot). It does not re-arm after the kick (R26).
      - rows startup_10us, startup_1ms, restart_*, overshoot rows

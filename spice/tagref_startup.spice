@@ -46,11 +46,11 @@ XMB8 jv VSS b7 b7 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $
 XMSV jv F VCN VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, as XMSN
 
 * estimated wire loads
-XLE E VSS cparasitic c=2f $ short local wire
-XLF F VSS cparasitic c=2f $ short local wire
-XLP pe VSS cparasitic c=2f $ short local wire
-XLE1 e1 VSS cparasitic c=2f $ short local wire
-XLJ j VSS cparasitic c=2f $ short local wire
-XLJV jv VSS cparasitic c=2f $ short local wire
+XLE E VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
+XLF F VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
+XLP pe VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
+XLE1 e1 VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
+XLJ j VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
+XLJV jv VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
 
 .ends tagref_startup

@@ -60,14 +60,16 @@ the Verilog-A model with it. Rows that are not met stand in signoff/pending with
 The rows stress, restart_zero, restart_dip, restart_brownout, restart_kick, overshoot_startup,
 overshoot_restart, overshoot_sweep and ibias_core are the project's own.
 
-Every locked row but tc is met at every corner. Every deck now runs with the configuration's
-options alone, and the present start-up stops the restart deck at every corner and the stress
-deck at tt and fast with 'timestep too small', so the restart rows and stress stand in
-signoff/pending. The start-up also overshoots: VREF rises up to 243 mV above its settled value
-after a supply ramp, over 300 mV after a restart and up to 131 mV while the rail sweeps to 0 V and
-back, against the 10 mV of the overshoot rows. A limited, level-sensed injection into NG is the
-fix, and it is not built yet. Every DC and AC bench prints the core current beside its figures and
-refuses a point outside 60 to 160 nA. In a row whose status is error, the figures shown were
+Every locked row but tc is met at every corner. Every deck runs with the configuration's options
+alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
+line, switched off by level once the core's own current passes a fifteenth of the injection, so
+VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. It does not re-arm after a
+kick that holds both gate lines at their off rails with the rail up: no leak-free idle current
+fits the 5 nA start-up limit over 1.6 to 3.0 V (design notes, section The kick case). restart_kick,
+stress, which ends with the kick, and overshoot_restart stand in signoff/pending; the last also
+misses on the dip at fast (36.9 mV), which comes from the core and the ladder switches. Every DC
+and AC bench prints the core current beside its figures and refuses a point outside 60 to 160 nA.
+In a row whose status is error, the figures shown were
 printed before the simulator stopped, and signoff voids them. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
 and 313 ppm/C at fast: a single PTAT trim at 27 C adds a slope when it removes the ±43 mV by which
 the untrimmed output moves at those corners. The analysis and three recorded attempts are in

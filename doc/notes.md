@@ -311,6 +311,47 @@ after the kick in 112 to 152 µs, so the re-arming rested on the coupled edge an
 also pulls on PG, which R32 rules out, and rests on a leakage, which R18 rules out. It was not
 taken into the design.
 
+### Injection into NG alone left the core off at slow
+
+A behavioural start-up that injected 30 nA into NG until an M1 copy saw 33 nA, run in scratch
+copies of the sign-off decks, started the core at tt and fast with no overshoot, but at slow the
+core stayed at zero: VCN, the gate line of M2's cascodes and of the cascode bias, sat at 0.34 V
+with PG near VDD, because its only source is a copy of the PMOS mirror. The start-up now injects a
+smaller current into VCN as well, and the core brings VCN and VCP out as ports.
+
+### Stack charge dumped into NG at the release
+
+With the injection switch at the top of its PMOS stack, a release left the stack's channel
+charge (four 0.3/100 devices) to drain into NG, and VREF overshot the 10 µs ramp by 15 to 70 mV at
+fast in scratch runs. The switches now sit at the bottom, between the stacks and NG or VCN, behind
+an inverter, and the overshoot fell to 1.1 mV.
+
+### Detector node floating at slow
+
+Without a capacitor on E, the 10 µs ramp coupled E to 0.75 V at slow, the inverter read it as
+high and the core never started. XCE holds E low while the rail ramps.
+
+### Narrow M1 copy drew 5.3 nA
+
+The first M1 copy in the detector was lv NMOS 0.15/38. Its narrow width gave about three times its
+drawn share of M1's current, and the settled start-up current was 5.3 nA at fast against the 5 nA
+limit. A 0.3/80 copy gives 1.1, 1.8 and 3.0 nA at slow, tt and fast.
+
+### Stalled core as a DC solution
+
+With a plain PMOS copy of PG as the detector's pull-up, the line bench's first points at slow
+(1.6 to 1.66 V) solved to a core at 0.02 nA. A plain PG copy reads a stalled core, PG low with the
+cascodes off, as a running one. With the copy under a cascode on VCP, which is off while the
+cascodes are, the same points solved to the running core and the line bench gave 0.26 mV/V at
+slow.
+
+### Restart at slow stopped without wire loads
+
+The same start-up without its estimated wire loads stopped the restart deck at slow with 'timestep
+too small' on the return from the rail collapse (337 µs). With 2 fF on each internal node it ran. The brown-out sweep still stopped at one depth at tt
+(0.4 V) and one at fast (0.1 V) with 2 fF; with 5 fF, a local wire of about 50 µm beside devices
+100 µm long, both depths ran in scratch copies of the sweep deck.
+
 ### Results table stopped on a case with no figure
 
 tools/results.py read every logged value of a row as a number, and the restart deck's
@@ -446,6 +487,61 @@ With the decks on the configuration's options alone (`make brownout`, tt, slow a
 every depth, with its worst settling 57.2 µs at 0.1 V. Two depths stopped with 'timestep too
 small' at slow (0 V and 0.5 V) and two at fast (0 V and 0.1 V). The worst completed depths settled
 in 65.1 µs at slow (0.4 V) and 45.5 µs at fast (0.2 V).
+
+## Start-up without overshoot
+
+The start-up (spice/tagref_startup.spice, 21 devices against 33) injects current into NG from a
+four-deep stack of hv PMOS 0.3/100 and into VCN from an eight-deep one, with the gates at VSS, so
+the injection is set by the rail alone: about 10 nA at 1.6 V and 57 nA at 3.0 V into NG, half that
+into VCN. Both pass through hv NMOS switches whose gate F is the inverse of the detector node E. E
+is pulled up by a 1/5 copy of the PMOS mirror under a cascode on VCP, and pulled down by a 1/83
+copy of M1. Injection into NG counts only in the M1 copy, so E rises once the core's own current
+exceeds about a fifteenth of the injection, before M2 carries more than the final current, and
+the switches open at once. The settled current is the M1 copy's alone.
+
+Figures from `signoff sim signoff/tagref.toml BENCH --corner C` on this start-up, with the
+configuration's options alone:
+
+| Corner | overshoot, 10 µs / 1 ms ramp | startup_10us | startup_current | sweep overshoot | collapse / dip / brown-out settling | dip overshoot |
+|---|---|---|---|---|---|---|
+| tt | 0.0 / 1.0 mV | 89.4 µs | 1.79 nA | 1.0 mV | 66.0 / 3.8 / 45.6 µs | 7.1 mV |
+| slow | 0.0 / 0.8 mV | 149.2 µs | 1.07 nA | 0.8 mV | 88.4 / 26.4 / 64.1 µs | 0.0 mV |
+| fast | 0.0 / 1.1 mV | 64.9 µs | 2.99 nA | 1.1 mV | 51.8 / 16.9 / 30.9 µs | 36.9 mV |
+
+None of these runs stopped. The settling at slow after a 10 µs ramp (149 µs with today's 2.4 pF of
+gate line) is the budget line for the mismatch area of the next change.
+
+### The kick case
+
+After the kick (both gate lines held at their off rails for 20 µs with the rail up) the core stays
+at zero current at every corner, and the stress bench, which ends with the kick, refuses its
+figure. In that state nothing flows: the mirror copy and the M1 copy both carry zero, and E keeps
+the running level that the mirror copy left on it. Every device that could pull E back must
+conduct in the idle state, where all the core's PMOS gates sit at VDD and its NMOS gates at VSS, so
+it must have its gate on a rail, and it then conducts in the running state too. Its current is
+part of the start-up's settled current, at most 5 nA at 3.0 V, and grows about 5.7 times from
+1.6 V to 3.0 V as (VDD − |Vt|)². Three ways were tried, in scratch copies of the sign-off decks:
+
+1. A leakage-held release line (the section above, start-up with a leakage-held release line):
+   re-arming rested on a coupled edge and the time step, and on a leakage that R18 rules out.
+2. A defined pull on E from a long hv PMOS stack with its gates at VSS. Under 5 nA at 3.0 V it
+   needs about 5000 µm of 0.3 µm channel with one n-well, or 8300 µm with a well per device (20
+   devices of 0.3/100 gave 2.0 and 11.5 nA at slow and fast with one well, 2.9 and 16.7 nA with
+   their own wells). Stacks of 20 × 0.3/100, 15 × 0.3/200, 8 × 0.3/400 and 40 × 0.3/50 on one
+   n-well each stopped a 10 µs ramp with 'timestep too small' on their top node; 17 × 0.3/500 in
+   their own wells ran, but still drew 13 nA of channel charge 300 µs after the ramp and had not
+   pulled its node up at 600 µs.
+3. An always-on current into VCN, which a copy of the VCN branch could then use as the idle
+   reference at a few nA. Eight and ten 0.3/100 devices into VCN moved the line regulation from
+   0.29 to 3.7 to 4.5 mV/V, against a limit of 5, because VCN sets M2's drain through its
+   cascodes.
+
+restart_kick, the kick case of overshoot_restart and stress stay in signoff/pending with these
+figures. The dip at fast also misses overshoot_restart, by the core and not the start-up: the
+behavioural start-up gave the same 37 mV. Removing the coupling of the ladder switches' gates
+(1 GΩ in series with each gate, in a scratch copy) brought it to 16.7 mV, and 0.2 pF more from PG to
+VSS raised it to 129 mV, so the rest is the mirror lagging the rail while the diode charges PG's
+capacitance to VSS-referred nets (16 fF of PG wiring runs beside VCN in the drawn core).
 
 ## Idle detector's pull-down
 
