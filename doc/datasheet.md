@@ -34,15 +34,17 @@ VREF = (1 + R_A/R_B)·VGS(M_S) + (R_S/R_C)·I·R_C
 R_C and R_S are each rhigh in series with rppd, in different proportions (R_C 5 % rhigh, R_S about
 25 % rhigh by value), so that the drift of their ratio cancels the falling VGS of M_S near 35 C.
 The trim ladder (segments of 16, 8, 4, 2 and 1 units in R_C's mix) sits in R_S, so one step is a
-resistor ratio times U_T·ln 8, about 3.94 mV. The start-up injects current until the core runs and
-re-arms when the rail collapses or when the core is knocked into its zero-current state with the
-rail up.
+resistor ratio times U_T·ln 8, about 3.94 mV. The start-up injects a limited current into NG and a
+smaller one into the NMOS cascode line until the core's own current passes a fifteenth of the
+injection, so VREF does not overshoot, and it re-arms when the rail collapses, dips or browns out.
+It does not re-arm when both gate lines are forced to their off rails with the rail up (the kick
+of the restart and stress benches), and the core then stays at zero current.
 
 | Block | Contents |
 |---|---|
 | tagref_core | M1 and M2 (lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, cascode-bias branches, the VGS multiplier (M_S lv 12/20, R_A, R_B, 0.6 pF clamp), R_S with the ladder segments, the IBIAS copy; drawn, 187.5 × 163.8 µm |
 | tagref_trim | five hv NMOS ladder switches, each with its own hv input stage, and a weak pull-down on each pin |
-| tagref_startup | idle and stall detectors that pull PG into NG or push current into NG; the idle detector's pull-down is driven from NG |
+| tagref_startup | two rail-limited hv PMOS stacks (10 to 57 nA into NG, half that into the NMOS cascode line) behind hv NMOS switches, released by a detector that compares a cascoded copy of the PMOS mirror with a copy of M1; 1.1 to 3.0 nA once settled |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
 ## Pins
