@@ -184,11 +184,9 @@ the production trim picks at each corner.
 
 ![VREF against supply](vref_supply.png)
 
-Below the operating range VREF rises before it collapses. Under about 1.22 V (tt), 1.36 V (slow)
-or 1.05 V (fast) it steps up, to as much as 89 mV (tt), 117 mV (slow) and 55 mV (fast) above its
-value at 2.3 V, and it falls under 90 % of that value below 0.86 to 0.93 V. The step lies 20 to
-30 mV higher on the rising sweep than on the falling one, and the 1 ms ramp of the start-up
-figure passes through the same region.
+Below the operating range VREF does not rise: in the supply_curve run of `make plots` its highest
+point under 1.6 V lies 0.1 to 0.4 mV below its value at 2.3 V, it falls under 90 % of that value
+below 0.91 V (tt), 0.94 V (slow) or 0.87 V (fast), and the rising sweep retraces the falling one.
 
 ![Start-up from the two supply ramps](startup.png)
 

@@ -543,6 +543,15 @@ behavioural start-up gave the same 37 mV. Removing the coupling of the ladder sw
 VSS raised it to 129 mV, so the rest is the mirror lagging the rail while the diode charges PG's
 capacitance to VSS-referred nets (16 fF of PG wiring runs beside VCN in the drawn core).
 
+With the level-sensed start-up and its 5 fF wire loads (`make brownout`, tt, slow and fast, on the
+configuration's options alone), every depth at every corner completed and came back to the VREF
+that it left. The slowest depth is now 0 V at each corner, 70.3 µs at tt, 97.0 µs at slow and
+53.4 µs at fast, the rail collapse that restart_zero holds; 0.7 V, restart_brownout's case,
+settled in 45.6, 64.1 and 30.9 µs. With 2 fF wire loads one depth had stopped at tt (0.4 V) and
+one at fast (0.1 V). A 10 µs ramp at fast and 0 C (`signoff sim benches/design.toml startup_fast
+--corner fast_cold`) settled in 63.1 µs with 2.55 nA of settled start-up current, and did not
+stop.
+
 ## Idle detector's pull-down
 
 The idle detector decides that the core is off when PG sits near VDD. XMSEN, a 1/27 copy with
