@@ -212,8 +212,11 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - The bias, line, psrr, spread, core, loop and trim benches print the core current beside
        each figure and print no figure when it leaves 60 to 160 nA at any point. The trim bench
        solves a refused point again from a power-up transient and uses it only if it has settled
-       inside the window. No point was refused at tt, slow or fast, with 30 samples of the bias
-       bench at each corner and of the trim bench at fast.
+       inside the window. With the old start-up no point was refused at tt, slow or fast. With
+       the level-sensed start-up the CI run of e288024 refused points at slow in 27 of 30 bias
+       samples, in the loop bench and in the core bench at 0 to 10 C (core 0.018 nA): the zero
+       state is a DC solution again, so ibias, core_loop_gain and ibias_core stand in
+       signoff/pending.
      - bias, line, psrr, spread, loop and trim benches; core bench of the drawn core
    * - R31
      - A bound of VREF ≤ 0.66 V fails at slow with no overshoot at all, because the centre code

@@ -14,7 +14,7 @@
 XMPE pe PG VDD VDD sg13_hv_pmos w=0.3u l=7.5u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/5 of a mirror device, 20 nA of pull-up when the core runs
 XMPEC E VCP pe VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ on the core's cascode line, off when the cascodes are off, so a stalled core with PG low still reads idle
 XMNC E VCN e1 VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ hv cascode keeps XMNE's drain under 0.6 V
-XMNE e1 NG VSS VSS sg13_lv_nmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/83 of M1, same device kind, 1.2 to 1.6 nA once settled, the only settled current
+XMNE e1 NG VSS VSS sg13_lv_nmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/83 of M1 by size, same device kind; it and XMPE carry the settled start-up current, 1.1 nA at slow to 3.0 nA at fast
 XCE E VSS cap_cmim w=5u l=5u $ about 40 fF, holds E low while the rail ramps, so a power-up starts injecting
 
 * inverter: injection on while E is low

@@ -352,6 +352,32 @@ too small' on the return from the rail collapse (337 µs). With 2 fF on each int
 (0.4 V) and one at fast (0.1 V) with 2 fF; with 5 fF, a local wire of about 50 µm beside devices
 100 µm long, both depths ran in scratch copies of the sweep deck.
 
+### Injection left on at fast by a slow release
+
+In an earlier cut the detector's mirror copy was 1/20 and its M1 copy 1/40 of the core, so it
+released only once the core's current passed the injection itself, and at fast the core settled
+at 156 nA with the injection still on (scratch run of the overshoot deck). With a 1/80 M1 copy it
+released, but E slewed from 0 to 2.9 V in about 20 µs on its 40 fF, and VREF overshot the 10 µs
+ramp by 36 to 72 mV at fast, together with the charge dump of the entry above. A 1/5 mirror copy
+against a 1/83 M1 copy releases at a fifteenth of the injection, and the inverter with the bottom
+switches makes the release prompt.
+
+### Planted start-up fault no longer applied
+
+The planted fault of the old start-up patched its stall sense XMSN, which the new start-up does
+not have, so the first clean-clone CI run of the new start-up could not apply it. The planted
+fault is now a wiring slip of the new start-up, the VCN switch's gate on VSS, which the start-up
+benches catch (no figure at slow, 400 µs at tt in a scratch run of startup_fast).
+
+### Zero-current state solved in DC at slow
+
+The clean-clone CI runs of 286cbcf and e288024 refused DC points at slow: 27 of 30 bias samples
+solved to a core of 0.018 nA at the first points of their sweep, the loop bench's operating point
+solved to 0.0 nA, and the core bench did so at 0 to 10 C. The cascode on VCP had cured the line
+bench at slow, but not these. The cause is the one of the kick case: with no current flowing,
+nothing pulls E to its idle level, so the zero-current state is a DC solution. There is no fix in
+this design yet, and ibias, core_loop_gain and ibias_core stand in signoff/pending.
+
 ### Results table stopped on a case with no figure
 
 tools/results.py read every logged value of a row as a number, and the restart deck's
