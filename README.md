@@ -60,8 +60,8 @@ the Verilog-A model with it. Rows that are not met stand in signoff/pending with
 The rows stress, restart_zero, restart_dip, restart_brownout, restart_kick, overshoot_startup,
 overshoot_restart, overshoot_sweep and ibias_core are the project's own.
 
-Every locked row but tc is met at every corner. Every deck runs with the configuration's options
-alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
+Every locked row but tc, ibias and core_loop_gain is met at every corner; the last two miss at slow,
+for the reason below. Every deck runs with the configuration's options alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
 line, switched off by level once the core's own current passes a fifteenth of the injection, so
 VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. It does not re-arm after a
 kick that holds both gate lines at their off rails with the rail up: no leak-free idle current
