@@ -191,8 +191,8 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - moderate
      - The sweep bench takes the rail from the corner's supply to 0 V and back in 1 ms each way.
        With the old start-up VREF peaked 101.6, 130.9 and 64.2 mV above its settled value near
-       1.32 V on the way back up. A behavioural start-up that only injects into NG gave 1.0, 0.8
-       and 1.1 mV in the same deck, so the rise came from the old start-up's injection and stall
+       1.32 V on the way back up. A behavioural start-up that only injects into NG and VCN gave 1.0,
+       0.8 and 1.1 mV in the same deck, so the rise came from the old start-up's injection and stall
        push, not from a core branch. The new start-up gives 1.0, 0.8 and 1.1 mV.
      - row overshoot_sweep
    * - R28

@@ -525,8 +525,9 @@ copy of M1. Injection into NG counts only in the M1 copy, so E rises once the co
 exceeds about a fifteenth of the injection, before M2 carries more than the final current, and
 the switches open at once. The settled current is the M1 copy's alone.
 
-Figures from `signoff sim signoff/tagref.toml BENCH --corner C` on this start-up, with the
-configuration's options alone:
+Figures from `signoff sim signoff/tagref.toml BENCH --corner C` on this start-up with 2 fF wire
+loads, before they became 5 fF (the README's table holds the CI run with 5 fF, within 0.4 µs and
+0.1 mV of these), with the configuration's options alone:
 
 | Corner | overshoot, 10 µs / 1 ms ramp | startup_10us | startup_current | sweep overshoot | collapse / dip / brown-out settling | dip overshoot |
 |---|---|---|---|---|---|---|
