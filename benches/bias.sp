@@ -19,6 +19,9 @@ Vib ibias ib 0
 XMload ib ib 0 0 sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
+* A failed operating point falls back to a transient: run it for 1 ms in 0.1 us steps, so that
+* the start-up and the filter settle, instead of ngspice's 10 us that leaves the core starting
+optran 1 1 1 0.1u 1m 0
 save v(vref) i(vib)
 dc temp 0 70 5
 

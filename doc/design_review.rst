@@ -214,9 +214,10 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        solves a refused point again from a power-up transient and uses it only if it has settled
        inside the window. With the old start-up no point was refused at tt, slow or fast. With
        the level-sensed start-up the CI run of e288024 refused points at slow in 27 of 30 bias
-       samples, in the loop bench and in the core bench at 0 to 10 C (core 0.018 nA): the zero
-       state is a DC solution again, so ibias, core_loop_gain and ibias_core stand in
-       signoff/pending.
+       samples, in the loop bench and in the core bench at 0 to 10 C (core 0.018 nA). Those
+       points came from ngspice's 10 us fallback transient, which ended before the start-up had
+       brought the core up. Every DC and AC deck now sets optran for a 1 ms fallback transient, as
+       the trim bench did, and the bias, loop and core benches met their rows at slow.
      - bias, line, psrr, spread, loop and trim benches; core bench of the drawn core
    * - R31
      - A bound of VREF ≤ 0.66 V fails at slow with no overshoot at all, because the centre code

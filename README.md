@@ -60,17 +60,16 @@ the Verilog-A model with it. Rows that are not met stand in signoff/pending with
 The rows stress, restart_zero, restart_dip, restart_brownout, restart_kick, overshoot_startup,
 overshoot_restart, overshoot_sweep and ibias_core are the project's own.
 
-Every locked row but tc, ibias and core_loop_gain is met at every corner; the last two miss at slow,
-for the reason below. Every deck runs with the configuration's options alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
+Every locked row but tc is met at every corner. Every deck runs with the configuration's options alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
 line, switched off by level once the core's own current passes a fifteenth of the injection, so
 VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. It does not re-arm after a
 kick that holds both gate lines at their off rails with the rail up: no leak-free idle current
 fits the 5 nA start-up limit over 1.6 to 3.0 V (design notes, section The kick case). restart_kick,
 stress, which ends with the kick, and overshoot_restart stand in signoff/pending; the last also
-misses on the dip at fast (36.9 mV), which comes from the core and the ladder switches. The same
-missing idle current leaves the zero-current state as a DC solution: at slow the DC solve lands
-there in 27 of 30 bias samples, in the loop bench and in the core bench below 15 C, so ibias,
-core_loop_gain and ibias_core, met with the previous start-up, stand in signoff/pending too. Every DC
+misses on the dip at fast (36.9 mV), which comes from the core and the ladder switches. At slow
+the macro's operating point fails Newton, gmin and source stepping, so every DC and AC deck lets
+ngspice's fallback transient run for 1 ms: its default 10 us ended before the start-up had brought
+the core up. Every DC
 and AC bench prints the core current beside its figures and refuses a point outside 60 to 160 nA.
 In a row whose status is error, the figures shown were
 printed before the simulator stopped, and signoff voids them. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow

@@ -369,14 +369,22 @@ not have, so the first clean-clone CI run of the new start-up could not apply it
 fault is now a wiring slip of the new start-up, the VCN switch's gate on VSS, which the start-up
 benches catch (no figure at slow, 400 µs at tt in a scratch run of startup_fast).
 
-### Zero-current state solved in DC at slow
+### Zero-current state read from a short fallback transient at slow
 
 The clean-clone CI runs of 286cbcf and e288024 refused DC points at slow: 27 of 30 bias samples
-solved to a core of 0.018 nA at the first points of their sweep, the loop bench's operating point
-solved to 0.0 nA, and the core bench did so at 0 to 10 C. The cascode on VCP had cured the line
-bench at slow, but not these. The cause is the one of the kick case: with no current flowing,
-nothing pulls E to its idle level, so the zero-current state is a DC solution. There is no fix in
-this design yet, and ibias, core_loop_gain and ibias_core stand in signoff/pending.
+gave a core of 0.018 nA at the first points of their sweep, the loop bench's operating point gave
+0.0 nA, and the core bench did so at 0 to 10 C. These were first read as a zero-current DC
+solution. They are not: at slow the macro's operating point fails Newton, gmin and source
+stepping, and ngspice then takes a 10 us transient as the point. The level-sensed start-up needs
+about 150 us at slow, so that transient ended with E low, the injection on and the core still
+starting (NG 4.8 mV, the bottom device of the NG stack at 0.50 V of VSG, 4 pA into NG; an `op`
+with `show` in a scratch copy of the bias deck, ss mismatch seed 1, 0 C). The old start-up's kick
+had the core up within 10 us, which is why the same benches passed before. The fix is the
+trim bench's: every DC and AC deck (bias, core, line, psrr, psrr_curve, spread, supply_curve and
+the loop bench) sets `optran 1 1 1 0.1u 1m 0`, so that a fallback transient runs for 1 ms in
+0.1 us steps. With it `signoff sim signoff/tagref.toml bias --corner slow` met ibias in all 30
+samples (76.7 to 103.1 nA), the loop bench at slow gave -8.68 dB at 79.6 nA, and the core bench
+at slow gave 79.6 to 100.9 nA.
 
 ### Results table stopped on a case with no figure
 
