@@ -62,11 +62,11 @@ overshoot_restart, overshoot_sweep and ibias_core are the project's own.
 
 Every locked row but tc is met at every corner. Every deck runs with the configuration's options alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
 line, switched off by level once the core's own current passes a fifteenth of the injection, so
-VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. It does not re-arm after a
-kick that holds both gate lines at their off rails with the rail up: no leak-free idle current
-fits the 5 nA start-up limit over 1.6 to 3.0 V (design notes, section The kick case). restart_kick,
-stress, which ends with the kick, and overshoot_restart stand in signoff/pending; the last also
-misses on the dip at fast (36.9 mV), which comes from the core and the ladder switches. At slow
+VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. A kick that holds both
+gate lines at their off rails with the rail up is caught by a kick detector, which sees PG jump to
+VDD while the cascode line VCP lags on its diode, and the core restarts (design notes, section The
+kick case). overshoot_restart stands in signoff/pending: it misses on the dip at fast (37.4 mV),
+which comes from the core and the ladder switches. At slow
 the macro's operating point fails Newton, gmin and source stepping, so every DC and AC deck lets
 ngspice's fallback transient run for 1 ms: its default 10 us ended before the start-up had brought
 the core up. Every DC

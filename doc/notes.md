@@ -386,6 +386,14 @@ the loop bench) sets `optran 1 1 1 0.1u 1m 0`, so that a fallback transient runs
 samples (76.7 to 103.1 nA), the loop bench at slow gave -8.68 dB at 79.6 nA, and the core bench
 at slow gave 79.6 to 100.9 nA.
 
+### Kick detector's hold stopped a rail collapse at fast
+
+The first kick detector held Q at VSS with an hv NMOS 0.3/100 whose gate was on VDD. The restart
+bench at fast then stopped with 'timestep too small' at 332.5 µs, on the return of the rail
+collapse, in trouble at VDD. A scratch deck of the collapse alone stopped at the same point.
+With XMQN as a 0.3/2 whose gate is on VCN, the same deck and the restart bench at every corner
+ran through.
+
 ### Results table stopped on a case with no figure
 
 tools/results.py read every logged value of a row as a number, and the restart deck's
@@ -524,7 +532,8 @@ in 65.1 µs at slow (0.4 V) and 45.5 µs at fast (0.2 V).
 
 ## Start-up without overshoot
 
-The start-up (spice/tagref_startup.spice, 21 devices against 33) injects current into NG from a
+The start-up (spice/tagref_startup.spice, 21 devices against 33, and 26 with the kick detector of
+the section The kick case) injects current into NG from a
 four-deep stack of hv PMOS 0.3/100 and into VCN from an eight-deep one, with the gates at VSS, so
 the injection is set by the rail alone: about 10 nA at 1.6 V and 57 nA at 3.0 V into NG, half that
 into VCN. Both pass through hv NMOS switches whose gate F is the inverse of the detector node E. E
@@ -548,14 +557,15 @@ gate line) is the budget line for the mismatch area of the next change.
 
 ### The kick case
 
-After the kick (both gate lines held at their off rails for 20 µs with the rail up) the core stays
-at zero current at every corner, and the stress bench, which ends with the kick, refuses its
-figure. In that state nothing flows: the mirror copy and the M1 copy both carry zero, and E keeps
-the running level that the mirror copy left on it. Every device that could pull E back must
-conduct in the idle state, where all the core's PMOS gates sit at VDD and its NMOS gates at VSS, so
-it must have its gate on a rail, and it then conducts in the running state too. Its current is
-part of the start-up's settled current, at most 5 nA at 3.0 V, and grows about 5.7 times from
-1.6 V to 3.0 V as (VDD − |Vt|)². Three ways were tried, in scratch copies of the sign-off decks:
+In the kick both gate lines are held at their off rails for 20 µs with the rail up. With the
+level-sensed start-up alone the core then stayed at zero current at every corner, and the stress
+bench, which ends with the kick, refused its figure. In that state nothing flows: the mirror copy
+and the M1 copy both carry zero, and E keeps the running level that the mirror copy left on it.
+Every device that could pull E back by level alone must conduct in the idle state, where all the
+core's PMOS gates sit at VDD and its NMOS gates at VSS, so it must have its gate on a rail, and it
+then conducts in the running state too. Its current is part of the start-up's settled current, at
+most 5 nA at 3.0 V, and grows about 5.7 times from 1.6 V to 3.0 V as (VDD − |Vt|)². Three ways
+were tried, in scratch copies of the sign-off decks, before the fourth below was built:
 
 1. A leakage-held release line (the section above, start-up with a leakage-held release line):
    re-arming rested on a coupled edge and the time step, and on a leakage that R18 rules out.
@@ -570,13 +580,35 @@ part of the start-up's settled current, at most 5 nA at 3.0 V, and grows about 5
    reference at a few nA. Eight and ten 0.3/100 devices into VCN moved the line regulation from
    0.29 to 3.7 to 4.5 mV/V, against a limit of 5, because VCN sets M2's drain through its
    cascodes.
+4. A kick detector that compares PG with the cascode line VCP (built). VCP is the gate of a
+   diode-connected hv PMOS 0.3/60 at 25 nA and of the four PMOS cascodes, so when the core's
+   current stops it climbs towards VDD only as its diode discharges it, while the kick drives PG
+   to VDD within its 1 µs edge. In a scratch copy of the restart deck's kick case VCP rose by
+   0.40, 0.32 and 0.50 V over the 20 µs of the kick at tt, slow and fast, and still sat 0.69, 0.76
+   and 0.66 V below VDD at its end. XMK, an hv NMOS 0.3/2 with its gate on PG and its source on
+   VCP, sees 0.19 to 0.39 V of VGS while the core runs, with 0.5 to 1.8 V of source bias, and
+   carried 0.2 to 0.3 pA in a scratch DC run at each corner's running voltages; when PG jumps it
+   sees about 1.1 V and pulls node W down to VCP. XMPW, a
+   1/10 copy of a mirror device, holds W at VDD while the core runs. With W at VCP, XMQ (hv PMOS
+   1/0.5) outdrives XMQN (hv NMOS 0.3/2, gate on VCN) and lifts Q, and XMPDX (hv NMOS 0.3/1)
+   empties E, which was below 0.001 V 5 µs into the kick at every corner. E then holds the
+   injection on by itself until the core's current lifts it. XMQN
+   carries current only while XMQ is on, so the settled start-up current did not move (1.79, 1.07
+   and 3.00 nA). It is not a level sense of the idle state: a core whose current faded away over
+   milliseconds, with VCP following PG, would not be restarted by it. No such case is known in
+   the tag, where the core stops only with the rail or when its gate lines are driven.
 
-restart_kick, the kick case of overshoot_restart and stress stay in signoff/pending with these
-figures. The dip at fast also misses overshoot_restart, by the core and not the start-up: the
+   With it (`signoff sim signoff/tagref.toml restart` and `stress`, tt, slow and fast) the kicked
+   core settled in 69.9, 103.0 and 53.8 µs with VREF at most 0.8 mV above its settled value, the
+   other restart cases kept their figures (collapse 65.9, 88.4 and 51.0 µs; dip 4.2, 26.3 and
+   17.2 µs; brown-out 45.7, 64.2 and 30.8 µs), and the stress bench completed at every corner
+   with an lv maximum of 0.57, 0.45 and 0.69 V.
+
+The dip at fast still misses overshoot_restart, by the core and not the start-up: the
 behavioural start-up gave the same 37 mV. Removing the coupling of the ladder switches' gates
 (1 GΩ in series with each gate, in a scratch copy) brought it to 16.7 mV, and 0.2 pF more from PG to
 VSS raised it to 129 mV, so the rest is the mirror lagging the rail while the diode charges PG's
-capacitance to VSS-referred nets (16 fF of PG wiring runs beside VCN in the drawn core).
+capacitance to VSS-referenced nets (16 fF of PG wiring runs beside VCN in the drawn core).
 
 With the level-sensed start-up and its 5 fF wire loads (`make brownout`, tt, slow and fast, on the
 configuration's options alone), every depth at every corner completed and came back to the VREF
