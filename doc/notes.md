@@ -610,6 +610,28 @@ behavioural start-up gave the same 37 mV. Removing the coupling of the ladder sw
 VSS raised it to 129 mV, so the rest is the mirror lagging the rail while the diode charges PG's
 capacitance to VSS-referenced nets (16 fF of PG wiring runs beside VCN in the drawn core).
 
+### The dip at fast
+
+overshoot_restart misses on its dip case at fast only: the rail falls from 3.0 V to 0.9 V in
+10 µs, stays there 20 µs and climbs back in 10 µs, and VREF peaks 37.4 mV above its settled
+value. In a scratch copy of the dip case (extracted core, fast) the core current stayed at 118 nA
+through the dip and jumped to 141 nA within 1 µs of the climb (127.6 nA settled), with VDD − PG
+14 mV above its settled value: PG has about 0.17 pF to VSS-referenced nets, and the diode can
+charge it at the rail's 0.21 V/µs only with more VSG. The on-switches of the ladder add the rest,
+their gates rising with the rail. Three attempts, each in that scratch deck:
+
+1. A second 2 pF on VREF: 16.6 mV. It halves the coupled step but doubles VREF's time constant
+   (5 MΩ against 4 pF, 20 µs), which the 200 µs start-up at slow cannot spare (149.6 µs now).
+2. A cap_cmim from PG to VDD: 36.1 mV with 0.3 pF and 32.8 mV with 1 pF. A cap to VDD moves PG
+   with the rail only on the edge; on a ramp the diode must still charge PG's capacitance to VSS.
+3. Ladder switch gates driven through a 2 nA PG copy in each gate driver, so that they follow the
+   rail slowly: 27.7 mV. The gates of the on-switches (about 250 fF in all) then take about
+   120 µs to rise at power-up, after the core has started, which the start-up rows cannot spare.
+
+None was kept. The best built figure is 37.4 mV, and overshoot_restart stays in signoff/pending
+with it. The tapped ladder planned for the next change moves the switches out of R_S, between the
+taps and VREF; how much of their gate coupling then reaches VREF has not been run.
+
 With the level-sensed start-up and its 5 fF wire loads (`make brownout`, tt, slow and fast, on the
 configuration's options alone), every depth at every corner completed and came back to the VREF
 that it left. The slowest depth is now 0 V at each corner, 70.3 µs at tt, 97.0 µs at slow and
