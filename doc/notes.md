@@ -621,14 +621,16 @@ charge it at the rail's 0.21 V/µs only with more VSG. The on-switches of the la
 their gates rising with the rail. Three attempts, each in that scratch deck:
 
 1. A second 2 pF on VREF: 16.6 mV. It halves the coupled step but doubles VREF's time constant
-   (5 MΩ against 4 pF, 20 µs), which the 200 µs start-up at slow cannot spare (149.6 µs now).
+   (5 MΩ against 4 pF, 20 µs): a 10 µs ramp at slow then settled in 208.3 µs, against 150.0 µs
+   without it in the same scratch deck and a limit of 200 µs.
 2. A cap_cmim from PG to VDD: 36.1 mV with 0.3 pF and 32.8 mV with 1 pF. A cap to VDD moves PG
    with the rail only on the edge; on a ramp the diode must still charge PG's capacitance to VSS.
-3. Ladder switch gates driven through a 2 nA PG copy in each gate driver, so that they follow the
-   rail slowly: 27.7 mV. The gates of the on-switches (about 250 fF in all) then take about
-   120 µs to rise at power-up, after the core has started, which the start-up rows cannot spare.
+3. Ladder switch gates driven through a 2 nA PG copy (hv PMOS 0.3/100) in each gate driver, so
+   that they follow the rail slowly: 27.7 mV. A 10 µs ramp at slow settled in 158.1 µs with it.
 
-None was kept. The best built figure is 37.4 mV, and overshoot_restart stays in signoff/pending
+None brings the dip under 10 mV; the first also breaks startup_10us, and the third was not kept
+because it gains 10 mV on one case at the price of five more devices on the ladder's gate drive
+and slower code changes. The best built figure is 37.4 mV, and overshoot_restart stays in signoff/pending
 with it. The tapped ladder planned for the next change moves the switches out of R_S, between the
 taps and VREF; how much of their gate coupling then reaches VREF has not been run.
 
