@@ -629,8 +629,8 @@ their gates rising with the rail. Three attempts, each in that scratch deck:
    that they follow the rail slowly: 27.7 mV. A 10 µs ramp at slow settled in 158.1 µs with it.
 
 None brings the dip under 10 mV; the first also breaks startup_10us, and the third was not kept
-because it gains 10 mV on one case at the price of five more devices on the ladder's gate drive
-and slower code changes. The best built figure is 37.4 mV, and overshoot_restart stays in signoff/pending
+because it gains 10 mV on one case at the price of five more devices on the ladder's gate drive,
+and a slower gate on every code change, whose settling was not run. The best built figure is 37.4 mV, and overshoot_restart stays in signoff/pending
 with it. The tapped ladder planned for the next change moves the switches out of R_S, between the
 taps and VREF; how much of their gate coupling then reaches VREF has not been run.
 
