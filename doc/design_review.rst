@@ -140,7 +140,8 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        core runs. When NG falls, XMDMP moves the charge of a 75 fF reservoir onto Z, and gate
        tunnelling through three 1 µm² lv PMOS holds the reservoir up with no bias. The kicked core
        settles in 73.8, 79.2 and 60.6 µs at tt, slow and fast, and the settled start-up current
-       rises to 1.05, 0.92 and 1.28 nA.
+       rises to 1.05, 0.92 and 1.28 nA. The level-sensed start-up of R32 later replaced this
+       circuit; its kick detector (R26) re-arms the kicked core with no leakage in the path.
      - row restart_kick (restart bench) with restart_zero, restart_dip and restart_brownout at
        every corner; the design notes, sections Idle detector's pull-down and Brown-out sweep
    * - R19

@@ -44,7 +44,7 @@ trim span to 119.6 mV at tt and 117.2 mV at fast, below the 120 mV that the spec
 |---|---|
 | tagref_core | M1 and M2 (1:8, lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, two 25 nA cascode-bias branches, the VGS multiplier (M_S, R_A, R_B, a 0.6 pF clamp), R_S with the five ladder segments, the IBIAS copy; drawn in KLayout (layout/tagref_core.py, 0.031 mm²) |
 | tagref_trim | five hv NMOS ladder switches, each driven to VDD or VSS by its own hv input stage, and a weak pull-down on each pin |
-| tagref_startup | two ratioed detectors (PG near VDD, PG near VSS) that pull PG into NG or push current into NG, the idle detector's pull-down driven from NG, under 1.3 nA once the core runs |
+| tagref_startup | two rail-limited hv PMOS stacks into NG and into the NMOS cascode line VCN behind hv NMOS switches; a running detector (a cascoded copy of the PMOS mirror against a copy of M1) that opens them once the core carries a fifteenth of the injection; a kick detector that compares PG with the lagging cascode line VCP; 1.1 to 3.0 nA once the core runs |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
 ![tagref_core layout](doc/tagref_core_layout.png)
