@@ -21,7 +21,7 @@ XCE E VSS cap_cmim w=5u l=5u $ about 40 fF, holds E low while the rail ramps, so
 * kick detector: PG forced up while the cascode line VCP lags on its diode
 * When both gate lines are driven to their off rails with the rail up, neither copy above carries
 * current and E would keep its running level. PG then jumps to VDD within the drive's edge, while
-* VCP, a diode node, climbs 0.3 to 0.5 V in 20 us, still 0.66 V below VDD. XMK compares the two: it
+* VCP, a diode node, climbs 0.3 to 0.5 V in 20 us, at least 0.66 V below VDD. XMK compares the two: it
 * pulls W down to VCP, XMQ turns on and XMPDX empties E, which then holds the injection on by
 * itself until the core's own current lifts it again.
 XMPW W PG VDD VDD sg13_hv_pmos w=0.3u l=15u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/10 of a mirror device, holds W at VDD while the core runs
