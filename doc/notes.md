@@ -643,6 +643,12 @@ one at fast (0.1 V). A 10 µs ramp at fast and 0 C (`signoff sim benches/design.
 --corner fast_cold`) settled in 63.1 µs with 2.55 nA of settled start-up current, and did not
 stop.
 
+With the kick detector added, both were run again the same way. Every depth at every corner
+completed and came back to the VREF that it left (no stopped run). The slowest depth stayed 0 V
+at each corner: 70.4 µs at tt, 97.4 µs at slow and 52.9 µs at fast. 0.7 V settled in 45.7, 64.2
+and 30.9 µs. The 10 µs ramp at fast_cold settled in 62.6 µs with 2.56 nA of settled start-up
+current, and did not stop.
+
 ## Idle detector's pull-down
 
 The idle detector decides that the core is off when PG sits near VDD. XMSEN, a 1/27 copy with
