@@ -141,7 +141,7 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        tunnelling through three 1 µm² lv PMOS holds the reservoir up with no bias. The kicked core
        settles in 73.8, 79.2 and 60.6 µs at tt, slow and fast, and the settled start-up current
        rises to 1.05, 0.92 and 1.28 nA. The level-sensed start-up of R32 later replaced this
-       circuit; its kick detector (R26) re-arms the kicked core with no leakage in the path.
+       circuit, which does not re-arm after the kick (R26).
      - row restart_kick (restart bench) with restart_zero, restart_dip and restart_brownout at
        every corner; the design notes, sections Idle detector's pull-down and Brown-out sweep
    * - R19
@@ -182,13 +182,13 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - The stress bench now holds both gate lines at their off rails for 20 µs with the rail up,
        and the overshoot rows judge every start-up and restart case. The start-up now injects a
        limited current into NG, and a smaller one into VCN, released by level; it never pulls PG.
-       A kick no longer lifts VREF. No leak-free idle current fits the 5 nA start-up limit
-       (design notes, section The kick case), so a kick detector compares PG with the cascode
-       line VCP, which lags on its diode when the gate lines are driven off, and empties the
-       detector node E. The kicked core settled in 69.9, 103.0 and 53.8 µs at tt, slow and fast
-       with at most 0.8 mV of overshoot, and the stress bench with the kick completed at every
-       corner (signoff sim restart and stress).
-     - rows stress, restart_kick, overshoot_restart, overshoot_startup
+       A kick no longer lifts VREF, but the core stays off after it at every corner, because no
+       leak-free idle current fits the 5 nA start-up limit (design notes, section The kick case).
+       A kick detector that compares PG with the lagging cascode line VCP restarted the kicked
+       core in 69.9, 103.0 and 53.8 µs at tt, slow and fast, but made the trim bench's fallback
+       transient stop in CI, so it was taken out, and stress and restart_kick stand in
+       signoff/pending.
+     - rows stress, restart_kick (pending), overshoot_startup
    * - R27
      - Below the supply range VREF rises: 0.75 V near 1.36 V at slow, a step of 117 mV with 20 to
        30 mV of hysteresis.
@@ -241,5 +241,5 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        once the core's own current passes a fifteenth of the injection. Settling after a 10 µs
        ramp is 89, 149 and 65 µs at tt, slow and fast, the start-up draws 1.8, 1.1 and 3.0 nA once
        settled, and VREF overshoots the ramps by at most 1.1 mV (design notes, section Start-up
-       without overshoot). A kick detector restarts the core after the kick (R26).
+       without overshoot). It does not re-arm after the kick (R26).
      - rows startup_10us, startup_1ms, restart_*, overshoot rows

@@ -44,7 +44,7 @@ trim span to 119.6 mV at tt and 117.2 mV at fast, below the 120 mV that the spec
 |---|---|
 | tagref_core | M1 and M2 (1:8, lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, two 25 nA cascode-bias branches, the VGS multiplier (M_S, R_A, R_B, a 0.6 pF clamp), R_S with the five ladder segments, the IBIAS copy; drawn in KLayout (layout/tagref_core.py, 0.031 mm²) |
 | tagref_trim | five hv NMOS ladder switches, each driven to VDD or VSS by its own hv input stage, and a weak pull-down on each pin |
-| tagref_startup | two rail-limited hv PMOS stacks into NG and into the NMOS cascode line VCN behind hv NMOS switches; a running detector (a cascoded copy of the PMOS mirror against a copy of M1) that opens them once the core carries a fifteenth of the injection; a kick detector that compares PG with the lagging cascode line VCP; 1.1 to 3.0 nA once the core runs |
+| tagref_startup | two rail-limited hv PMOS stacks into NG and into the NMOS cascode line VCN behind hv NMOS switches; a running detector (a cascoded copy of the PMOS mirror against a copy of M1) that opens them once the core carries a fifteenth of the injection; 1.1 to 3.0 nA once the core runs |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
 ![tagref_core layout](doc/tagref_core_layout.png)
@@ -62,11 +62,13 @@ overshoot_restart, overshoot_sweep and ibias_core are the project's own.
 
 Every locked row but tc is met at every corner. Every deck runs with the configuration's options alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
 line, switched off by level once the core's own current passes a fifteenth of the injection, so
-VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. A kick that holds both
-gate lines at their off rails with the rail up is caught by a kick detector, which sees PG jump to
-VDD while the cascode line VCP lags on its diode, and the core restarts (design notes, section The
-kick case). overshoot_restart stands in signoff/pending: it misses on the dip at fast (37.4 mV),
-which comes from the core and the ladder switches. At slow
+VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. It does not re-arm after a
+kick that holds both gate lines at their off rails with the rail up: no leak-free idle current
+fits the 5 nA start-up limit over 1.6 to 3.0 V, and a kick detector that met the kick rows made
+the trim bench's fallback transient stop, so it was taken out (design notes, section The kick
+case). restart_kick, stress, which ends with the kick, and overshoot_restart stand in
+signoff/pending; the last also misses on the dip at fast (36.9 mV), which comes from the core and
+the ladder switches. At slow
 the macro's operating point fails Newton, gmin and source stepping, so every DC and AC deck lets
 ngspice's fallback transient run for 1 ms: its default 10 us ended before the start-up had brought
 the core up. Every DC

@@ -394,6 +394,14 @@ collapse, in trouble at VDD. A scratch deck of the collapse alone stopped at the
 With XMQN as a 0.3/2 whose gate is on VCN, the same deck and the restart bench at every corner
 ran through.
 
+### Kick detector stopped the trim bench's fallback transient
+
+The kick detector of section The kick case met restart_kick and stress in `signoff sim` runs at
+every corner, and the brown-out sweep and the fast_cold ramp ran through with it, but the CI run of
+f21e87f stopped the trim bench's fallback transient at code 5 at slow and in tt sample 10
+('timestep too small', trouble at trim4). The cause inside the detector was not found in the time
+left; the detector was removed and the kick rows stand in signoff/pending.
+
 ### Results table stopped on a case with no figure
 
 tools/results.py read every logged value of a row as a number, and the restart deck's
@@ -532,8 +540,7 @@ in 65.1 µs at slow (0.4 V) and 45.5 µs at fast (0.2 V).
 
 ## Start-up without overshoot
 
-The start-up (spice/tagref_startup.spice, 21 devices against 33, and 26 with the kick detector of
-the section The kick case) injects current into NG from a
+The start-up (spice/tagref_startup.spice, 21 devices against 33) injects current into NG from a
 four-deep stack of hv PMOS 0.3/100 and into VCN from an eight-deep one, with the gates at VSS, so
 the injection is set by the rail alone: about 10 nA at 1.6 V and 57 nA at 3.0 V into NG, half that
 into VCN. Both pass through hv NMOS switches whose gate F is the inverse of the detector node E. E
@@ -565,7 +572,7 @@ Every device that could pull E back by level alone must conduct in the idle stat
 core's PMOS gates sit at VDD and its NMOS gates at VSS, so it must have its gate on a rail, and it
 then conducts in the running state too. Its current is part of the start-up's settled current, at
 most 5 nA at 3.0 V, and grows about 5.7 times from 1.6 V to 3.0 V as (VDD − |Vt|)². Three ways
-were tried, in scratch copies of the sign-off decks, before the fourth below was built:
+were tried, in scratch copies of the sign-off decks, and a fourth was built and taken out again:
 
 1. A leakage-held release line (the section above, start-up with a leakage-held release line):
    re-arming rested on a coupled edge and the time step, and on a leakage that R18 rules out.
@@ -580,7 +587,7 @@ were tried, in scratch copies of the sign-off decks, before the fourth below was
    reference at a few nA. Eight and ten 0.3/100 devices into VCN moved the line regulation from
    0.29 to 3.7 to 4.5 mV/V, against a limit of 5, because VCN sets M2's drain through its
    cascodes.
-4. A kick detector that compares PG with the cascode line VCP (built). VCP is the gate of a
+4. A kick detector that compares PG with the cascode line VCP (built in f21e87f, then removed). VCP is the gate of a
    diode-connected hv PMOS 0.3/60 at 25 nA and of the four PMOS cascodes, so when the core's
    current stops it climbs towards VDD only as its diode discharges it, while the kick drives PG
    to VDD within its 1 µs edge. In a scratch copy of the restart deck's kick case VCP rose by
@@ -604,6 +611,14 @@ were tried, in scratch copies of the sign-off decks, before the fourth below was
    17.2 µs; brown-out 45.7, 64.2 and 30.8 µs), and the stress bench completed at every corner
    with an lv maximum of 0.57, 0.45 and 0.69 V.
 
+   The clean-clone CI run of f21e87f then failed on the trim bench: its fallback transient
+   stopped with 'timestep too small' (trouble at trim4) at code 5 at slow and in tt sample 10, so
+   vref_low, vref_high, trim_step, trim_span and tc gave no value there. Code 5 alone, and codes
+   4 and 5 in sequence, solved in a scratch copy of the slow deck; the whole 32-code sequence
+   stopped again at code 5. There was no time left in that change to find which node of the
+   detector starts it, so the detector was taken out, since the locked trim rows come first, and
+   restart_kick and stress stand in signoff/pending again. The detector's netlist is in f21e87f.
+
 The dip at fast still misses overshoot_restart, by the core and not the start-up: the
 behavioural start-up gave the same 37 mV. Removing the coupling of the ladder switches' gates
 (1 GΩ in series with each gate, in a scratch copy) brought it to 16.7 mV, and 0.2 pF more from PG to
@@ -613,8 +628,9 @@ capacitance to VSS-referenced nets (16 fF of PG wiring runs beside VCN in the dr
 ### The dip at fast
 
 overshoot_restart misses on its dip case at fast only: the rail falls from 3.0 V to 0.9 V in
-10 µs, stays there 20 µs and climbs back in 10 µs, and VREF peaks 37.4 mV above its settled
-value. In a scratch copy of the dip case (extracted core, fast) the core current stayed at 118 nA
+10 µs, stays there 20 µs and climbs back in 10 µs, and VREF peaks 36.9 mV above its settled
+value (CI run of 286cbcf; 37.4 mV with the kick detector in place). In a scratch copy of the dip
+case with the kick detector (extracted core, fast) the core current stayed at 118 nA
 through the dip and jumped to 141 nA within 1 µs of the climb (127.6 nA settled), with VDD − PG
 14 mV above its settled value: PG has about 0.17 pF to VSS-referenced nets, and the diode can
 charge it at the rail's 0.21 V/µs only with more VSG. The on-switches of the ladder add the rest,
@@ -630,8 +646,8 @@ their gates rising with the rail. Three attempts, each in that scratch deck:
 
 None brings the dip under 10 mV; the first also breaks startup_10us, and the third was not kept
 because it gains 10 mV on one case at the price of five more devices on the ladder's gate drive,
-and a slower gate on every code change, whose settling was not run. The best built figure is 37.4 mV, and overshoot_restart stays in signoff/pending
-with it. The tapped ladder planned for the next change moves the switches out of R_S, between the
+and a slower gate on every code change, whose settling was not run. The best built figure is 36.9 mV, and overshoot_restart stays in
+signoff/pending with it. The tapped ladder planned for the next change moves the switches out of R_S, between the
 taps and VREF; how much of their gate coupling then reaches VREF has not been run.
 
 With the level-sensed start-up and its 5 fF wire loads (`make brownout`, tt, slow and fast, on the
@@ -643,7 +659,7 @@ one at fast (0.1 V). A 10 µs ramp at fast and 0 C (`signoff sim benches/design.
 --corner fast_cold`) settled in 63.1 µs with 2.55 nA of settled start-up current, and did not
 stop.
 
-With the kick detector added, both were run again the same way. Every depth at every corner
+With the kick detector added (f21e87f, since removed), both were run again the same way. Every depth at every corner
 completed and came back to the VREF that it left (no stopped run). The slowest depth stayed 0 V
 at each corner: 70.4 µs at tt, 97.4 µs at slow and 52.9 µs at fast. 0.7 V settled in 45.7, 64.2
 and 30.9 µs. The 10 µs ramp at fast_cold settled in 62.6 µs with 2.56 nA of settled start-up
