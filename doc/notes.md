@@ -379,7 +379,8 @@ stepping, and ngspice then takes a 10 us transient as the point. The level-sense
 about 150 us at slow, so that transient ended with E low, the injection on and the core still
 starting (NG 4.8 mV, the bottom device of the NG stack at 0.50 V of VSG, 4 pA into NG; an `op`
 with `show` in a scratch copy of the bias deck, ss mismatch seed 1, 0 C). The old start-up's kick
-had the core up within 10 us, which is why the same benches passed before. The fix is the
+brought the core up within 10 us, which is the likely reason the same benches passed with it; no
+run of the old start-up with a short fallback was made to show it. The fix is the
 trim bench's: every DC and AC deck (bias, core, line, psrr, psrr_curve, spread, supply_curve and
 the loop bench) sets `optran 1 1 1 0.1u 1m 0`, so that a fallback transient runs for 1 ms in
 0.1 us steps. With it `signoff sim signoff/tagref.toml bias --corner slow` met ibias in all 30
