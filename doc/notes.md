@@ -403,6 +403,23 @@ f21e87f stopped the trim bench's fallback transient at code 5 at slow and in tt 
 ('timestep too small', trouble at trim4). The cause inside the detector was not found in the time
 left; the detector was removed and the kick rows stand in signoff/pending.
 
+### First kick detectors in scratch decks
+
+Two versions of the kick detector failed in scratch copies of the kick case before the one
+recorded in section The kick case. In the first, W fed a NAND with E instead of emptying E: W only
+fell to VCP, 1.54 V at tt, so the NAND's series NMOS still conducted, F reached only 0.62 V, the
+core stayed off and the start-up drew 0.86 µA of crossing current. The fix was to let W drive a
+PMOS (XMQ) that lifts Q and empties E through XMPDX. In the second, Q was held by an hv NMOS
+0.3/20 with its gate on VDD against an XMQ of 0.3/1, and Q rose only to 0.2 to 0.3 V, under
+XMPDX's threshold; XMQ of 1/0.5 against a 0.3/100 lifted Q to the rail at every corner.
+
+### Planted start-up fault with a stale context line
+
+The patch of the planted start-up fault carried the wire-load line of E as it read with 2 fF
+(`c=2f $ short local wire`), so `git apply --check` refused it on the current netlist; signoff's
+fault check still applied it. The patch was made again from the netlist with diff -u, and it now
+applies cleanly.
+
 ### Results table stopped on a case with no figure
 
 tools/results.py read every logged value of a row as a number, and the restart deck's
