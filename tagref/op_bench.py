@@ -143,19 +143,22 @@ def count_fallbacks(notes):
 
 
 def judge(text, notes):
-    # Count each fallback and each point outside the window once. ngspice's notes do not say
-    # which sweep point fell back, so a point that does both counts twice.
     points = read_points(text)
     fallbacks = count_fallbacks(notes)
     results = []
     for name in ANALYSES:
         currents = [current for _, current in points[name]]
         outside = outside_window(currents)
+
+        # Take the larger of the two counts as the analysis's failed points. ngspice's notes do not
+        # name the sweep point that fell back, and a fallback that ends before the core runs lands
+        # outside the window, so one point usually shows in both counts.
         results.append({
             "analysis": name,
             "points": len(currents),
             "fallbacks": fallbacks[name],
             "outside": [points[name][index] for index in outside],
+            "failed": max(fallbacks[name], len(outside)),
             "range": core_range(currents),
         })
     return results
@@ -186,8 +189,8 @@ def main():
     low = min(result["range"][0] for result in results)
     high = max(result["range"][1] for result in results)
     for result in results:
-        print(f"fallbacks_{result['analysis']} = {result['fallbacks'] + len(result['outside'])}")
-    print(f"op_fallbacks = {sum(result['fallbacks'] + len(result['outside']) for result in results)}")
+        print(f"fallbacks_{result['analysis']} = {result['failed']}")
+    print(f"op_fallbacks = {sum(result['failed'] for result in results)}")
     print(f"core_na = {low:.4f}")
     print(f"core_na = {high:.4f}")
     return 0

@@ -79,6 +79,23 @@ def test_point_outside_the_window_counts_one(tmp_path, monkeypatch, capsys):
     assert "temperature at 0: core 59.9 nA" in err
 
 
+def test_fallback_outside_the_window_counts_once(tmp_path, monkeypatch, capsys):
+    recorded_bench(tmp_path, monkeypatch, "op_outside.log", "op_fallback_temperature.err")
+    assert op_bench.main() == 0
+    out, err = capsys.readouterr()
+    figures = printed(out)
+    assert figures["op_fallbacks"] == [1]
+    assert figures["fallbacks_temperature"] == [1]
+    assert "temperature: 1 transient fallbacks and 1 of 15 points outside" in err
+
+
+def test_fallbacks_and_outside_points_add_across_analyses(tmp_path, monkeypatch, capsys):
+    recorded_bench(tmp_path, monkeypatch, "op_outside.log", "op_fallbacks.err")
+    assert op_bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["op_fallbacks"] == [3]
+
+
 @pytest.mark.parametrize("log, notes, message", [
     ("op_missing.log", "op_clean.err", "analysis ac printed 0 points"),
     ("op_garbled.log", "op_clean.err", "is not a number"),
