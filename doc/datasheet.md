@@ -167,6 +167,41 @@ corner, but the largest step exceeded 4.0 mV in 45 to 70 % of the samples and th
 120 mV in 8 to 86 of 300, because the mismatch of the ladder's unit strips reaches the step at the
 sign bit.
 
+## Simulating the macro
+
+The benches simulate the macro in ngspice 45 with the kit's OSDI models and with these options
+alone, which you should use in your own testbench too:
+
+```
+.option reltol=1e-4 method=gear itl1=1000 rshunt=1e13
+```
+
+The operating point needs no hint at the nominal corners. The op bench of the op_fallbacks row
+solves an operating point, a supply sweep from 1.6 to 3.0 V, a temperature sweep from 0 to 70 C and
+an AC run with no optran, nodeset or initial condition. In the run `signoff sim signoff/tagref.toml
+op --corner tt,slow,fast --samples 0` on commit 7a6c399, none of the 32 points needed ngspice's
+transient fallback at tt, slow or fast. With mismatch the slow corner still needs it. In `signoff
+sim signoff/tagref.toml op --corner slow --samples 6` on the same commit, every sample needed the
+fallback at 2 to 10 of its 32 points, and without mismatch five of the seven crossing corners
+needed it at 1 to 6 points (`signoff sim benches/design.toml op --samples 0`). ngspice's own
+fallback runs for 10 µs, which ends before the start-up has brought the core up, and each of those
+points landed at the zero-current state. Until the row is met, add `optran 1 1 1 0.1u 1m 0` to the
+control section of every DC and AC run. It lets the fallback run for 1 ms, and the sign-off decks
+use it.
+
+A transient from zero supply must allow for the start-up. After the end of a 10 µs supply ramp
+the macro settles within 150 µs at slow (row startup_10us), so let the transient run for at least
+200 µs after the ramp before you read VREF or IBIAS.
+
+You can leave the trim pins undriven. Each pin has a weak pull-down of about 1 nA, biased from the
+running core, and the undriven macro takes code 0, the centre of the trim range.
+
+A DC point from a failed solve shows itself in the core current. The ibias row holds the running
+core between 60 and 160 nA at IBIAS at every corner, supply and temperature, and a point outside
+that window is a false state of the self-biased core (the zero-current state carries about
+0.02 nA at slow). Put a 0 V source in series with IBIAS, read the current through it at every DC
+point, and discard any point outside 60 to 160 nA.
+
 ## Curves
 
 The curves come from `make plots`, which simulates them at tt, slow and fast with the extracted
