@@ -243,3 +243,57 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        settled, and VREF overshoots the ramps by at most 1.1 mV (design notes, section Start-up
        without overshoot). It does not re-arm after the kick (R26).
      - rows startup_10us, startup_1ms, restart_*, overshoot rows
+   * - R36
+     - ngspice does not find the operating point by itself. In the op bench (no optran, nodeset or
+       initial condition) every slow sample with mismatch needed the transient fallback at 2 to 10
+       of 32 points, and five of seven crossings did at 1 to 6 points without mismatch; each such
+       point landed at the zero-current state. The fold lies in the start-up's switched detector
+       and its series stacks, not in the core (design notes, section Operating point without a
+       hint).
+     - serious
+     - Open. A current-steering law fed by one long device solves the op in every scratch sample,
+       but the cut that stops its source once the core runs brings a smaller fold back, and the
+       candidate overshoots the 1 ms ramp at slow by 23.5 to 34.8 mV. The sign-off decks keep
+       their optran net until the row is met.
+     - row op_fallbacks (pending); op bench at the crossings
+   * - R37
+     - The kick leaves the core at zero current.
+     - serious
+     - Open. The kick detector met restart_kick in the current-steering candidate (76.8, 108.7
+       and 61.3 µs at tt, slow and fast), which was not taken in; the design has no detector.
+     - rows restart_kick, stress (pending)
+   * - R38
+     - The injection is 10 nA at 1.6 V, and a 10 µs ramp settles in 150 µs at slow.
+     - moderate
+     - Open. The candidate settles in 124.8 µs at slow with about 22 nA into NG.
+     - row startup_10us
+   * - R39
+     - Nothing tells the integrator how to simulate the macro.
+     - moderate
+     - Built: the datasheet section Simulating the macro gives the options, the op_fallbacks runs,
+       the start-up time to allow, the undriven trim pins and the core-current check of a DC
+       point, and tells the integrator to keep a 1 ms optran until op_fallbacks is met.
+     - datasheet
+   * - R40
+     - A release at a third of the final current overshoots at fast.
+     - serious
+     - Kept in the candidate: its injection falls to zero at a quarter of the source current,
+       about 5 nA of core current at slow; overshoot_startup at fast was 1.13 mV.
+     - overshoot_startup
+   * - R41
+     - A window of 20 to 35 nA cannot be built in the zero-current state.
+     - serious
+     - Taken as a floor: the candidate gives about 22 nA at slow and 125 nA at fast.
+     - startup_10us at slow; overshoot rows at fast
+   * - R42
+     - An injection into NG alone left the core off at slow.
+     - serious
+     - Kept: the candidate pushes half the NG injection into VCN under the same law.
+     - startup_10us at slow; line_regulation
+   * - R43
+     - Removing optran from the sign-off benches makes the locked rows hang on cold operating
+       points.
+     - serious
+     - Built: the sign-off benches keep their optran net, and the op bench proves the operating
+       point in a deck of its own with row op_fallbacks (limit 0, 30 samples at tt, slow and fast).
+     - row op_fallbacks

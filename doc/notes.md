@@ -413,6 +413,21 @@ PMOS (XMQ) that lifts Q and empties E through XMPDX. In the second, Q was held b
 0.3/20 with its gate on VDD against an XMQ of 0.3/1, and Q rose only to 0.2 to 0.3 V, under
 XMPDX's threshold; XMQ of 1/0.5 against a 0.3/100 lifted Q to the rail at every corner.
 
+### Switched injection folds the operating point's homotopy
+
+The op bench without optran needed ngspice's transient fallback in every slow mismatch sample
+(section Operating point without a hint). ngspice's debug output of a failing sample (ss mismatch
+seed 1, 0 C) showed where: dynamic gmin stepping stalled at a gmin of 7.6e-10 S and true gmin
+stepping at its first step, and in the current-steering candidate below source stepping stalled
+at 31 % of the supplies and gmin stepping at 2.9e-9 S. At those gmin values the shunt currents
+are comparable with the detector's nanoamperes, and a detector that switches the injection on or
+off pins the core at its release point until the core can carry itself, then jumps. The
+homotopy path has a fold there. Scratch op runs at slow with the start-up replaced one part at a
+time (table in that section) located it in the switched detector and in the series stacks, not
+in the core. The fix found is a current-steering law with no switch in the injection's path; it
+is not in the design yet, because the cut that stops its source once the core runs brings a
+smaller fold back and the candidate overshoots the 1 ms ramp at slow.
+
 ### Planted start-up fault with a stale context line
 
 The patch of the planted start-up fault carried the wire-load line of E as it read with 2 fF
@@ -935,3 +950,87 @@ refused at tt, slow or fast in the bias (30 samples), line, psrr, spread, loop a
 (30 samples at fast), nor in the drawn core's bench. The core ranged over 79.5 to 129.6 nA, and the
 highest VREF at any code of the 30 fast trim samples was 0.633 V. The false states of 246 nA and
 1.04 V that a held-out deck had found did not recur in these benches.
+
+## Operating point without a hint
+
+The op bench (row op_fallbacks) runs an `op`, a supply sweep from 1.6 to 3.0 V, a temperature
+sweep from 0 to 70 C and an AC run with the configuration's options and no optran, nodeset or
+initial condition, and counts the points that needed ngspice's transient fallback or left 60 to
+160 nA of core current. On commit 7a6c399, with the level-sensed start-up:
+
+| Run | Corner | op_fallbacks | Core (nA) |
+|---|---|---|---|
+| `signoff sim signoff/tagref.toml op --corner tt,slow,fast --samples 0 -j 2` | tt | 0 | 88.8 to 112.7 |
+| same | slow | 0 | 79.6 to 100.9 |
+| same | fast | 0 | 100.5 to 127.7 |
+| `signoff sim signoff/tagref.toml op --corner slow --samples 6 -j 2` | slow, samples 1 to 6 | 8, 10, 5, 6, 2, 9 | 0.018 to 101 |
+| `signoff sim benches/design.toml op --corner CROSSING --samples 0 -j 2` | slow_hot | 3 | 0.022 to 101.0 |
+| same | fast_low | 0 | 100.4 to 127.6 |
+| same | fast_cold | 0 | 100.4 to 127.6 |
+| same | ss_bcs | 2 | 0.019 to 128.9 |
+| same | ff_wcs | 1 | 0.018 to 100.0 |
+| same | sf_low | 6 | 0.017 to 112.9 |
+| same | fs_low | 1 | 0.018 to 112.4 |
+
+Every point that fell back landed at the zero-current state (about 0.018 nA), because the 10 us
+fallback ends before the start-up has brought the core up. A slow_hot run with mismatch was
+stopped after 7 samples, which gave 1 to 6 points each.
+
+### Scratch op runs by part
+
+A scratch copy of the bias deck, ss mismatch at 0 C and 1.6 V with seeds 1 to 8, ran a single
+`op` with tagref_startup replaced by each variant below; the column gives the samples that
+needed the fallback. The core was the schematic one.
+
+| tagref_startup replaced by | Fallbacks |
+|---|---|
+| the present start-up | 2 of 3 |
+| ideal 2 nA into NG and 1 nA into VCN | 0 of 3 |
+| ideal 10 pA into NG and 5 pA into VCN | 0 of 4 |
+| the present start-up plus an ideal 10 pA into NG | 7 of 8 |
+| its stacks wired straight into NG and VCN, no detector | 0 of 3 |
+| the same with the detector and its inverter present but driving nothing | 1 of 3 |
+| the same without the inverter | 0 of 3 |
+| the present start-up with single 0.3/400 and 0.3/800 devices in place of the stacks | 8 of 8 |
+| the detector driving a PMOS at the top of each stack, no inverter | 5 of 8 |
+| the same with the M1 copy's gate on a fixed 0.45 V | 7 of 8 |
+| the detector driving a PMOS above single 0.3/400 and 0.3/800 devices | 6 of 8 |
+| the same with the M1 copy's gate on a fixed 0.42 V | 8 of 8 |
+| stacks with every n-well on VDD | 7 of 8 |
+| subtractive law, ideal 20 nA less a PG copy, the rest into NG through a diode | 0 of 8 |
+| the same with the present stacks as the source | 5 of 8 |
+| the same with single 0.3/400 and 0.3/800 devices as the source | 0 of 8 |
+| PMOS mirror fed by an ideal 1 nA sink less a PG copy, 20:1 into NG | 0 of 8 |
+
+The switched detector and the series stacks each fail the op; a law that steers current, fed
+by one long device, does not. Such a law alone draws its source current once settled (about
+22 nA at slow and 125 nA at fast for the source below, scaled from a 1.5:1 run), against the 5 nA that startup_current allows, so the source must
+be cut once the core runs.
+
+### Current-steering candidate
+
+The candidate that was simulated feeds a PMOS mirror (1:1 into NG, 1:2 into VCN) from one
+0.3/200 hv PMOS through an NMOS mirror, less four copies of a mirror device on PG, so the
+injection falls smoothly to zero at a quarter of the source current. A 0.3/2 switch above the
+source opens once E, a 1/70 mirror copy against a 0.3/200 M1 copy, rises, and the kick detector
+of section The kick case empties E. In `signoff sim signoff/tagref.toml BENCH --corner
+tt,slow,fast` on a scratch netlist of commit 2d528af:
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| startup_10us (us) | 76.4 | 124.8 | 59.2 |
+| startup_current (nA) | 1.12 | 0.74 | 2.59 |
+| restart_zero, dip, brownout, kick (us) | 71.8, 0, 51.6, 76.8 | 106.1, 31.5, 70.9, 108.7 | 57.5, 20.3, 34.1, 61.3 |
+| overshoot_restart (mV) | 0 to 5.4 | 0 | 0 to 36.1 |
+| overshoot_startup (mV) | 1.03 | 34.8 | 1.13 |
+
+The kick case restarts at every corner. With the core held off (scratch operating point, PG at
+VDD, NG at 0.3 V) a 1.5:1 output gave 33, 104 and 188 nA into NG at slow, tt and fast, so the
+candidate's 1:1 gives about 22 nA at slow; the 1:1 point itself was not run. But the 1 ms ramp at slow
+overshoots by 34.8 mV, and by 23.5 mV with eight PG copies: E trips near 1.2 V of rail before the
+core runs, and the core then starts by itself at the end of the ramp and rises from 5.5 to 80 nA
+in 50 us. In the scratch op runs above (seeds 1 to 6 or 12), it still needed the fallback in 1
+to 3 of 12 samples at slow without the kick detector and 2 of 6 with it, with the M1 copy of E
+at 0.3/120 to 0.3/300. The cut's trip is a switch again, so it brings a smaller fold back. The
+candidate was not taken into the design.
+
