@@ -4,7 +4,7 @@
 from tools.plots.curves import COLOURS, CORNERS, corner_text, new_figure, read_columns, run_text, save, simulate
 
 RAMPS = (
-    ("startup_fast_curve", "10 us ramp", 1e6, "us", 100),
+    ("startup_fast_curve", "10 us ramp", 1e6, "us", 250),
     ("startup_slow_curve", "1 ms ramp", 1e3, "ms", 1.4),
 )
 
