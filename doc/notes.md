@@ -1034,3 +1034,45 @@ to 3 of 12 samples at slow without the kick detector and 2 of 6 with it, with th
 at 0.3/120 to 0.3/300. The cut's trip is a switch again, so it brings a smaller fold back. The
 candidate was not taken into the design.
 
+
+### Subtractive law with a rail reference
+
+The next candidate had no switch at all. A rail reference XMS (one 0.3/8000 hv PMOS, gate on
+VSS) fed an NMOS diode whose half copy pulled G1·Is out of a PMOS diode x, a cascoded 1/20 PG copy
+pushed k·Icore into x, and two gain stages (16:1 from x, then 40:1 into NG and 20:1 into VCN)
+injected G·max(0, G1·Is − k·Icore). A second cascoded PG copy held the last stage's diode at VDD
+once the core ran. Its figures, from `signoff sim signoff/tagref.toml BENCH` on a scratch netlist
+of commit 41bb53d:
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| op_fallbacks (slow with 8 samples, tt and fast with none) | 0 | 0 in each sample | 0 |
+| startup_current (nA) | 2.30 | 0.72 | 4.33 |
+| injection into NG with the core held off (nA, scratch op) | 103.6 | 20.9 | 329.3 |
+| startup_10us (us) | 91.1 | 225.9 | 54.0 |
+| overshoot_startup (mV) | 0.00004 | 0 | 1.13 |
+
+The operating point solved in every sample, which confirms that a single-valued law cures the
+fold. It was not taken in, for three reasons:
+
+- It missed startup_10us at slow. The ramp couples x 0.33 V above its idle level, and the half
+  reference of 0.25 nA then pulls it down against the first stage's gate, so the injection began
+  only at about 120 us.
+- A 40 fF capacitor from x to VSS held x low through the ramp and gave 50.1, 75.3 and 32.2 us
+  (tt, slow, fast) with op_fallbacks still 0 in 8 slow samples. But it held x low on every return
+  of the rail as well, and the first stage then drove microamperes into NG and VCN: VREF peaked at
+  0.93 to 1.75 V after the collapse, dip and brown-out (overshoot_restart 658, 178 and 1195 mV), and
+  the kick case took 328 us at slow.
+- The reference cannot be drawn or trusted. An 8 mm device is far beyond the kit's PCells for a
+  macro of this size, and its several picofarads of gate charge through a 0.5 nA channel take
+  milliseconds, which the quasi-static model hides. Drawn as 80 × 0.3/100 in their own wells, the
+  start-up still drew 3.04 nA at slow and 11.19 nA at fast 400 to 500 us after the ramp, against DC
+  values of 1.12 and 6.63 nA, and the fast DC value alone breaks the 5 nA limit.
+
+A rail reference grows about 5.7 times from slow at 1.6 V to fast at 3.0 V, so one that stays
+under 5 nA at fast gives under 1 nA at slow and needs millimetres of channel. A triode device at a
+fixed small drop spreads only about 2 times (0.3/400 at 0.1 V: 3.1, 5.3 and 6.4 nA at slow, tt and
+fast), but the drop needs a second bias or a self-biased loop with its own zero-current state.
+This is the third recorded attempt on op_fallbacks, after the switched detector (section Scratch
+op runs by part) and the current-steering candidate; the row stays pending with the present
+start-up's figures.
