@@ -21,28 +21,23 @@ XCE E VSS cap_cmim w=5u l=5u $ about 40 fF, holds E low while the rail ramps, so
 XMIP F E VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so the crossing current stays small while E slews
 XMIN F E VSS VSS sg13_hv_nmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ as XMIP
 
-* injection into NG, 10 nA at 1.6 V to 57 nA at 3.0 V
+* injection into NG, 23 nA at slow and 1.6 V to 132 nA at fast and 3.0 V
 * The switches sit at the bottom, so a release leaves the stack's channel charge on its own
 * nodes instead of dumping it into NG. Each stack device has its own n-well with its bulk on its
 * source: with one n-well on VDD, a stack of this length stopped the transient ('timestep too
 * small') in the restart deck.
-XMA1 a1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one of four in series, the stack sets the injection from the rail alone
-XMA2 a2 VSS a1 a1 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMA1
-XMA3 a3 VSS a2 a2 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMA1
-XMA4 j VSS a3 a3 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMA1
+XMA1 a1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one of two in series, the stack sets the injection from the rail alone
+XMA2 j VSS a1 a1 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMA1
 XMSN j F NG VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, off with F at VSS since NG sits above it
 
-* injection into VCN, 5 to 28 nA
+* injection into VCN, 11 nA at slow to 61 nA at fast
 * Without it the NMOS cascodes of M2 and of the cascode bias stay off at slow, and NG alone
 * cannot start the core.
-XMB1 b1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one of eight in series, half the NG injection
+XMB1 b1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ one of five in series, about half the NG injection
 XMB2 b2 VSS b1 b1 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
 XMB3 b3 VSS b2 b2 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
 XMB4 b4 VSS b3 b3 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
-XMB5 b5 VSS b4 b4 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
-XMB6 b6 VSS b5 b5 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
-XMB7 b7 VSS b6 b6 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
-XMB8 jv VSS b7 b7 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
+XMB5 jv VSS b4 b4 sg13_hv_pmos w=0.3u l=100u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ see XMB1
 XMSV jv F VCN VSS sg13_hv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ switch, as XMSN
 
 * estimated wire loads

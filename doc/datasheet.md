@@ -44,7 +44,7 @@ of the restart and stress benches), and the core then stays at zero current.
 |---|---|
 | tagref_core | M1 and M2 (lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, cascode-bias branches, the VGS multiplier (M_S lv 12/20, R_A, R_B, 0.6 pF clamp), R_S with the ladder segments, the IBIAS copy; drawn, 187.5 × 163.8 µm |
 | tagref_trim | five hv NMOS ladder switches, each with its own hv input stage, and a weak pull-down on each pin |
-| tagref_startup | two rail-limited hv PMOS stacks (10 to 57 nA into NG, half that into the NMOS cascode line) behind hv NMOS switches, released by a detector that compares a cascoded copy of the PMOS mirror with a copy of M1; 1.1 to 3.0 nA once settled |
+| tagref_startup | two rail-limited hv PMOS stacks (23 to 132 nA into NG, about half that into the NMOS cascode line) behind hv NMOS switches, released by a detector that compares a cascoded copy of the PMOS mirror with a copy of M1; 1.1 to 3.0 nA once settled |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
 ## Pins

@@ -1076,3 +1076,24 @@ fast), but the drop needs a second bias or a self-biased loop with its own zero-
 This is the third recorded attempt on op_fallbacks, after the switched detector (section Scratch
 op runs by part) and the current-steering candidate; the row stays pending with the present
 start-up's figures.
+
+### Injection at slow
+
+With four 0.3/100 devices in the stack into NG, the injection was 10 nA at slow (1.6 V, 0 C), and
+most of the 150 us that a 10 us ramp took to settle at slow went into charging the gate lines at
+that current. The NG stack is now two devices and the VCN stack five, which gives 23.3 nA into NG
+and 10.7 nA into VCN at slow, and 132 and 61 nA at fast, with the core held off (scratch op deck,
+PG and VCP at VDD, NG at 0.3 V, VCN at 0.6 V). The release still follows the core's own current,
+so the stronger push at fast does not reach VREF. Runs of `signoff sim signoff/tagref.toml BENCH`
+and, for fast_cold, `signoff sim benches/design.toml BENCH` on a scratch netlist of commit 41bb53d:
+
+| Corner | startup_10us (us) | startup_current (nA) | overshoot_startup (mV) | overshoot_sweep (mV) |
+|---|---|---|---|---|
+| tt | 71.9 | 1.78 | under 0.01 | 0.79 to 1.11 over the three corners |
+| slow | 109.1 | 1.06 | 0 | same |
+| fast | 53.8 | 2.98 | 1.11 | same |
+| fast_cold | 52.1 | 2.55 | 1.16 | not run |
+
+The restart deck gave 61.5, 79.3 and 48.5 us after the collapse and 45.6, 64.1 and 30.9 us after
+the brown-out at tt, slow and fast, and the dip at fast still overshoots by 36.9 mV as before. The
+planted start-up fault (XMSV's gate on VSS) still leaves the core off at slow.
