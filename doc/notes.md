@@ -1097,3 +1097,33 @@ and, for fast_cold, `signoff sim benches/design.toml BENCH` on a scratch netlist
 The restart deck gave 61.5, 79.3 and 48.5 us after the collapse and 45.6, 64.1 and 30.9 us after
 the brown-out at tt, slow and fast, and the dip at fast still overshoots by 36.9 mV as before. The
 planted start-up fault (XMSV's gate on VSS) still leaves the core off at slow.
+
+### Kick detector back, with its nodes held
+
+The kick detector of section The kick case is back in the start-up. In the CI run of f21e87f it
+had stopped the trim bench's fallback transient at code 5 at slow. A copy of the nominal slow
+search deck, run with `ngspice -b` and `set ngdebug`, showed why: source stepping stalled at 13.6 %
+of the supplies (VDD about 0.31 V), and the fallback transient then started from that state with
+the supplies stepped to full. W, a 5 fF wire driven by picoamperes, lagged the step at 0.27 to
+1.2 V, so XMQ lifted Q, E was emptied, and the transient stopped within its first 10 us. Cutting
+that fallback to 0.1 ms, 30 us or 10 us did not help. W and Q now each carry a 5 × 5 um cap_cmim
+to VSS. With about 50 fF on each, every code of the slow search ran through (8 of 32 codes needed
+the fallback), and a 40 fF cap_cmim from W to VDD instead, which also ran the search through,
+stopped the stress bench at slow near the end of the kick (2319.5 us, trouble at vdd) and was not
+taken.
+
+Runs of `signoff sim signoff/tagref.toml BENCH --corner tt,slow,fast` on a scratch netlist of
+commit 21f26be with the detector added:
+
+| Row | tt | slow | fast |
+|---|---|---|---|
+| restart_kick (us) | 84.2 | 91.7 | 51.9 |
+| restart_zero, dip, brownout (us) | 60.3, 4.1, 45.7 | 80.8, 26.3, 64.2 | 45.6, 17.1, 30.9 |
+| overshoot_restart (mV) | 0 to 7.4 | 0 to 0.01 | 0 to 37.5 (dip) |
+| stress (V) | 0.514 | 0.431 | 0.598 |
+
+startup_10us lay between 52.1 and 110.4 us (slow), startup_current between 1.07 and 2.99 nA, and
+overshoot_startup and overshoot_sweep at most 1.12 mV over the three corners.
+
+The trim bench without mismatch (`--corner slow,tt --samples 0`) ran through at both corners with
+the same codes as before (−11 at slow, 0 at tt).
