@@ -251,21 +251,32 @@ bench or run that covers it. A finding whose row is still open is listed in sign
        and its series stacks, not in the core (design notes, section Operating point without a
        hint).
      - serious
-     - Open. A current-steering law fed by one long device solves the op in every scratch sample,
-       but the cut that stops its source once the core runs brings a smaller fold back, and the
-       candidate overshoots the 1 ms ramp at slow by 23.5 to 34.8 mV. The sign-off decks keep
-       their optran net until the row is met.
+     - Open after three recorded attempts. A current-steering law with a cut still needed the
+       fallback in 1 to 3 of 12 slow samples and overshot the 1 ms ramp at slow by 23.5 to
+       34.8 mV. A subtractive law with no switch solved all 8 slow samples, but its rail reference
+       must stay under the 5 nA start-up limit at fast, which leaves under 1 nA at slow and needs
+       millimetres of channel that take milliseconds to charge; it missed startup_10us at slow
+       (225.9 µs), and with a capacitor that held its diode node it overshot the restarts by up to
+       1195 mV (design notes, section Subtractive law with a rail reference). The sign-off decks
+       keep their optran net.
      - row op_fallbacks (pending); op bench at the crossings
    * - R37
      - The kick leaves the core at zero current.
      - serious
-     - Open. The kick detector met restart_kick in the current-steering candidate (76.8, 108.7
-       and 61.3 µs at tt, slow and fast), which was not taken in; the design has no detector.
-     - rows restart_kick, stress (pending)
+     - Built: the kick detector that compares PG with the lagging VCP is back, with about 40 fF
+       on its nodes W and Q. With 5 fF, W lagged the step of the supplies from 13.6 % to full
+       with which the trim bench's fallback transient starts, fired the detector and stopped
+       that transient. restart_kick settles in 84.2, 91.7 and 51.9 µs at tt, slow and fast, and
+       stress gives 0.514, 0.431 and 0.598 V (design notes, section Kick detector back, with its
+       nodes held); the trim bench with 30 samples at each corner runs in CI.
+     - rows restart_kick, stress, trim rows
    * - R38
      - The injection is 10 nA at 1.6 V, and a 10 µs ramp settles in 150 µs at slow.
      - moderate
-     - Open. The candidate settles in 124.8 µs at slow with about 22 nA into NG.
+     - Built: the NG stack is two 0.3/100 devices and the VCN stack five, which push 23.3 and
+       10.7 nA at slow (132 and 61 nA at fast) with the core held off. A 10 µs ramp settles in
+       72, 110, 53 and 52 µs at tt, slow, fast and fast_cold, and VREF overshoots the ramps and the
+       sweep by at most 1.16 mV (design notes, section Injection at slow).
      - row startup_10us
    * - R39
      - Nothing tells the integrator how to simulate the macro.
@@ -277,18 +288,20 @@ bench or run that covers it. A finding whose row is still open is listed in sign
    * - R40
      - A release at a third of the final current overshoots at fast.
      - serious
-     - Kept in the candidate: its injection falls to zero at a quarter of the source current,
-       about 5 nA of core current at slow; overshoot_startup at fast was 1.13 mV.
+     - Kept: the detector releases once the core's own current passes a fifteenth of the
+       injection, about 1.6 nA at slow and 9 nA at fast, and overshoot_startup stays at most
+       1.12 mV at every corner.
      - overshoot_startup
    * - R41
      - A window of 20 to 35 nA cannot be built in the zero-current state.
      - serious
-     - Taken as a floor: the candidate gives about 22 nA at slow and 125 nA at fast.
+     - Taken as a floor: the built start-up gives 23.3 nA at slow and 132 nA at fast, and the
+       overshoot rows hold at fast.
      - startup_10us at slow; overshoot rows at fast
    * - R42
      - An injection into NG alone left the core off at slow.
      - serious
-     - Kept: the candidate pushes half the NG injection into VCN under the same law.
+     - Kept: the VCN stack pushes about half the NG injection under the same switch and release.
      - startup_10us at slow; line_regulation
    * - R43
      - Removing optran from the sign-off benches makes the locked rows hang on cold operating
