@@ -58,20 +58,19 @@ samples where a row asks for them. tagref_core is simulated as extracted from it
 loads. Every row but model_agreement judges the transistor netlist, and model_agreement compares
 the Verilog-A model with it. Rows that are not met stand in signoff/pending with their reasons.
 The rows stress, restart_zero, restart_dip, restart_brownout, restart_kick, overshoot_startup,
-overshoot_restart, overshoot_sweep and ibias_core are the project's own.
+overshoot_restart, overshoot_sweep, op_fallbacks and ibias_core are the project's own.
 
 Every locked row but tc is met at every corner. Every deck runs with the configuration's options
 alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
 line, switched off by level once the core's own current passes a fifteenth of the injection, so
-VREF overshoots the supply ramps and the rail sweep by at most 1.1 mV. It does not re-arm after a
-kick that holds both gate lines at their off rails with the rail up: no leak-free idle current
-fits the 5 nA start-up limit over 1.6 to 3.0 V, and a kick detector that met the kick rows made
-the trim bench's fallback transient stop, so it was taken out (design notes, section The kick
-case). restart_kick, stress, which ends with the kick, and overshoot_restart stand in
-signoff/pending; the last also misses on the dip at fast (36.9 mV), which comes from the core and
-the ladder switches. At slow the macro's operating point fails Newton, gmin and source stepping,
-so every DC and AC deck lets ngspice's fallback transient run for 1 ms: its default 10 us ended
-before the start-up had brought the core up. Every DC and AC bench prints the core current beside
+VREF overshoots the supply ramps and the rail sweep by at most 1.2 mV. A kick detector re-arms it
+when both gate lines are held at their off rails with the rail up. overshoot_restart stands in
+signoff/pending because of the dip at fast (37.5 mV), which comes from the core and the ladder
+switches. At slow with mismatch the macro's operating point still fails Newton, gmin and source
+stepping, so every sign-off DC and AC deck lets ngspice's fallback transient run for 1 ms, and
+op_fallbacks stands in signoff/pending after three recorded attempts (design notes, section
+Operating point without a hint).
+Every DC and AC bench prints the core current beside
 its figures and refuses a point outside 60 to 160 nA.
 In a row whose status is error, the figures shown were
 printed before the simulator stopped, and signoff voids them. The trimmed TC is 42 ppm/C at tt, but 362 ppm/C at slow
