@@ -264,9 +264,9 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - The kick leaves the core at zero current.
      - serious
      - Built: the kick detector that compares PG with the lagging VCP is back, with about 40 fF
-       on its nodes W and Q. With 5 fF, W lagged the step of the supplies from 13.6 % to full
+       on its node W. With 5 fF, W lagged the step of the supplies from 13.6 % to full
        with which the trim bench's fallback transient starts, fired the detector and stopped
-       that transient. restart_kick settles in 84.2, 91.7 and 51.9 µs at tt, slow and fast, and
+       that transient. restart_kick settles in 84.2, 91.7 and 51.9 µs at tt, slow and fast (caps on W and Q; 90.6 µs at slow with the cap on W alone), and
        stress gives 0.514, 0.431 and 0.598 V (design notes, section Kick detector back, with its
        nodes held); the trim bench with 30 samples at each corner runs in CI.
      - rows restart_kick, stress, trim rows

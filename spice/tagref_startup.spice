@@ -29,11 +29,11 @@ XMK W PG VCP VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ ru
 XMQ Q W VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on once W sits a PMOS threshold below VDD, that is at VCP
 XMQN Q VCN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds Q at VSS while VCN is up; XMQ outdrives it, and it carries no current while the core runs (a 0.3/100 with its gate on VDD stopped a rail collapse at fast)
 XMPDX E Q VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ empties E's 40 fF once Q is high: E was under 1 mV 5 us into the kick at every corner
-* W and Q each hold about 40 fF to VSS. With a 5 fF wire alone, W lagged a step of the rail from
-* 0.3 V to full (the first step of the trim bench's fallback transient), the detector fired and
-* that transient stopped with 'timestep too small'.
+* W holds about 40 fF to VSS. With a 5 fF wire alone, W lagged a step of the rail from 0.3 V to
+* full (the first step of the trim bench's fallback transient), the detector fired and that
+* transient stopped with 'timestep too small'. A like cap on Q as well stopped the operating point
+* at fast_cold.
 XCW W VSS cap_cmim w=5u l=5u $ about 40 fF, as XCE
-XCQ Q VSS cap_cmim w=5u l=5u $ about 40 fF, as XCE
 
 * inverter: injection on while E is low
 XMIP F E VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so the crossing current stays small while E slews

@@ -1106,14 +1106,32 @@ search deck, run with `ngspice -b` and `set ngdebug`, showed why: source steppin
 of the supplies (VDD about 0.31 V), and the fallback transient then started from that state with
 the supplies stepped to full. W, a 5 fF wire driven by picoamperes, lagged the step at 0.27 to
 1.2 V, so XMQ lifted Q, E was emptied, and the transient stopped within its first 10 us. Cutting
-that fallback to 0.1 ms, 30 us or 10 us did not help. W and Q now each carry a 5 × 5 um cap_cmim
-to VSS. With about 50 fF on each, every code of the slow search ran through (8 of 32 codes needed
-the fallback), and a 40 fF cap_cmim from W to VDD instead, which also ran the search through,
-stopped the stress bench at slow near the end of the kick (2319.5 us, trouble at vdd) and was not
-taken.
+that fallback to 0.1 ms, 30 us or 10 us did not help. With about 50 fF to VSS on both W and Q,
+every code of the slow search ran through (8 of 32 codes needed the fallback). A 40 fF cap_cmim
+from W to VDD instead also ran the search through, but stopped the stress bench at slow near the
+end of the kick (2319.5 us, trouble at vdd), and was not taken.
+
+A 5 × 5 um cap_cmim on each of W and Q then stopped the operating point at fast_cold: the psrr
+bench, with its 1 ms optran, failed with 'Transient op failed, timestep too small', and the op
+bench's AC run stopped there too. The same runs with one cap only, at fast_cold and ff_wcs
+without mismatch (`signoff sim benches/design.toml psrr|op --corner ...`, and the sign-off trim
+and stress benches):
+
+| Variant | psrr fast_cold (dB) | op_fallbacks fast_cold, ff_wcs | trim at slow, no mismatch | stress tt, slow, fast (V) |
+|---|---|---|---|---|
+| no detector (commit 21f26be) | 46.99 | 0, 0 | not run | no figure (kick) |
+| detector, 5 fF wires only | 46.94 | not run | stopped in CI of f21e87f | not run |
+| caps on W and Q | stopped | stopped, 6 | ran through | 0.514, 0.431, 0.598 |
+| cap on W only | 46.39 | 1, 1 | ran through | 0.514, 0.431, 0.598 |
+| cap on Q only | 46.94 | 0, 5 | ran through | 0.568, 0.431, 0.685 |
+
+The design keeps the cap on W only. That the outcome turns on which node carries the cap shows
+that the detector's DC state is weakly defined: in the idle state XMK and XMPW both carry nothing,
+so W is set by leakage, and the homotopy's shunts decide it.
 
 Runs of `signoff sim signoff/tagref.toml BENCH --corner tt,slow,fast` on a scratch netlist of
-commit 21f26be with the detector added:
+commit 21f26be with the detector and caps on W and Q added (restart with the cap on W only gave the
+same settling to within 1.1 us and the same overshoots):
 
 | Row | tt | slow | fast |
 |---|---|---|---|
