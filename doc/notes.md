@@ -976,6 +976,25 @@ Every point that fell back landed at the zero-current state (about 0.018 nA), be
 fallback ends before the start-up has brought the core up. A slow_hot run with mismatch was
 stopped after 7 samples, which gave 1 to 6 points each.
 
+On commit a3dfdaa, with the halved injection stacks and the kick detector (cap on W), the
+crossings gave more fallbacks than before (`signoff sim benches/design.toml op --corner CROSSING
+--samples 0 -j 3`):
+
+| Crossing | op_fallbacks on 7a6c399 | op_fallbacks on a3dfdaa | Core (nA) on a3dfdaa |
+|---|---|---|---|
+| slow_hot | 3 | 7 | 0.019 to 101.0 |
+| fast_low | 0 | 2 | 0.017 to 127.7 |
+| fast_cold | 0 | 1 | 0.017 to 127.7 |
+| ss_bcs | 2 | 7 | 0.019 to 128.9 |
+| ff_wcs | 1 | 1 | −0.032 to 100.0 |
+| sf_low | 6 | 11 | 0.018 to 112.9 |
+| fs_low | 1 | 1 | 0.018 to 112.4 |
+
+The halved stacks alone (commit 21f26be) gave 0 at fast_cold and ff_wcs and 8 at sf_low, so most
+of the rise comes with the detector, whose node W is set only by leakage in the idle state (section
+Kick detector back, with its nodes held). The three signed-off corners with 30 samples are in the
+CI run that fills the README.
+
 ### Scratch op runs by part
 
 A scratch copy of the bias deck, ss mismatch at 0 C and 1.6 V with seeds 1 to 8, ran a single
