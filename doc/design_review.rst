@@ -263,13 +263,14 @@ bench or run that covers it. A finding whose row is still open is listed in sign
    * - R37
      - The kick leaves the core at zero current.
      - serious
-     - Built: the kick detector that compares PG with the lagging VCP is back, with about 40 fF
-       on its node W. With 5 fF, W lagged the step of the supplies from 13.6 % to full
-       with which the trim bench's fallback transient starts, fired the detector and stopped
-       that transient. restart_kick settles in 84.2, 91.7 and 51.9 µs at tt, slow and fast (caps on W and Q; 90.6 µs at slow with the cap on W alone), and
-       stress gives 0.514, 0.431 and 0.598 V (design notes, section Kick detector back, with its
-       nodes held); the trim bench with 30 samples at each corner runs in CI.
-     - rows restart_kick, stress, trim rows
+     - Open. The kick detector that compares PG with the lagging VCP met restart_kick (84.2,
+       91.7 and 51.9 µs at tt, slow and fast) and stress. With 5 fF on its node W it stopped the
+       trim bench's fallback transient, which steps the supplies from 13.6 % to full; with 40 fF
+       on W it stopped the supply-curve deck's operating point at fast and raised the op bench's
+       fallbacks at the crossings, and with a cap on Q as well it stopped the psrr bench at
+       fast_cold. It is not in the design (design notes, section Kick detector back, with its
+       nodes held).
+     - rows restart_kick, stress (pending)
    * - R38
      - The injection is 10 nA at 1.6 V, and a 10 µs ramp settles in 150 µs at slow.
      - moderate

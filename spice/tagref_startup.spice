@@ -3,8 +3,7 @@
 * A limited current into NG, and a smaller one into the NMOS cascode line VCN, for as long as
 * the core carries less than about a fifteenth of its injection through PG. Both injections are
 * gated by level, so the start-up acts in DC and after every restart. It never pulls on PG, and it
-* releases before M2 can carry more than the final core current. A kick detector restarts a core
-* whose gate lines have been driven to their off rails with the rail up.
+* releases before M2 can carry more than the final core current.
 
 .subckt tagref_startup VDD VSS PG NG VCN VCP
 
@@ -17,23 +16,6 @@ XMPEC E VCP pe VDD sg13_hv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 
 XMNC E VCN e1 VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ hv cascode keeps XMNE's drain under 0.6 V
 XMNE e1 NG VSS VSS sg13_lv_nmos w=0.3u l=80u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/83 of M1 by size, same device kind; it and XMPE carry the settled start-up current, 1.1 nA at slow to 3.0 nA at fast
 XCE E VSS cap_cmim w=5u l=5u $ about 40 fF, holds E low while the rail ramps, so a power-up starts injecting
-
-* kick detector: PG forced up while the cascode line VCP lags on its diode
-* When both gate lines are driven to their off rails with the rail up, neither copy above carries
-* current and E would keep its running level. PG then jumps to VDD within the drive's edge, while
-* VCP, a diode node, climbs 0.3 to 0.5 V in 20 us, at least 0.66 V below VDD. XMK compares the two: it
-* pulls W down to VCP, XMQ turns on and XMPDX empties E, which then holds the injection on by
-* itself until the core's own current lifts it again.
-XMPW W PG VDD VDD sg13_hv_pmos w=0.3u l=15u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ 1/10 of a mirror device, holds W at VDD while the core runs
-XMK W PG VCP VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ running VGS = PG - VCP = 0.19 to 0.39 V with 0.5 to 1.8 V of source bias, so about 0.3 pA; 1.1 V when PG jumps
-XMQ Q W VDD VDD sg13_hv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ on once W sits a PMOS threshold below VDD, that is at VCP
-XMQN Q VCN VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ holds Q at VSS while VCN is up; XMQ outdrives it, and it carries no current while the core runs (a 0.3/100 with its gate on VDD stopped a rail collapse at fast)
-XMPDX E Q VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ empties E's 40 fF once Q is high: E was under 1 mV 5 us into the kick at every corner
-* W holds about 40 fF to VSS. With a 5 fF wire alone, W lagged a step of the rail from 0.3 V to
-* full (the first step of the trim bench's fallback transient), the detector fired and that
-* transient stopped with 'timestep too small'. A like cap on Q as well stopped the operating point
-* at fast_cold.
-XCW W VSS cap_cmim w=5u l=5u $ about 40 fF, as XCE
 
 * inverter: injection on while E is low
 XMIP F E VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so the crossing current stays small while E slews
@@ -65,7 +47,5 @@ XLP pe VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 10
 XLE1 e1 VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
 XLJ j VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
 XLJV jv VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
-XLW W VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
-XLQ Q VSS cparasitic c=5f $ local wire of about 50 um, the stack devices are 100 um long
 
 .ends tagref_startup

@@ -63,9 +63,13 @@ overshoot_restart, overshoot_sweep, op_fallbacks and ibias_core are the project'
 Every locked row but tc is met at every corner. Every deck runs with the configuration's options
 alone. The start-up injects a limited current into NG and a smaller one into the NMOS cascode
 line, switched off by level once the core's own current passes a fifteenth of the injection, so
-VREF overshoots the supply ramps and the rail sweep by at most 1.2 mV. A kick detector re-arms it
-when both gate lines are held at their off rails with the rail up. overshoot_restart stands in
-signoff/pending because of the dip at fast (37.5 mV), which comes from the core and the ladder
+VREF overshoots the supply ramps and the rail sweep by at most 1.2 mV. It does not re-arm after a
+kick that holds both gate lines at their off rails with the rail up. A kick detector that compares
+PG with the lagging cascode line met the kick rows, but it stopped the trim bench's fallback
+transient and, with a capacitor on its node, the operating point of a supply sweep at fast, so it
+is not in the design (design notes, section Kick detector back, with its nodes held).
+restart_kick, stress, which ends with the kick, and overshoot_restart stand in signoff/pending;
+the last also misses on the dip at fast (36.9 mV), which comes from the core and the ladder
 switches. At slow with mismatch the macro's operating point still fails Newton, gmin and source
 stepping, so every sign-off DC and AC deck lets ngspice's fallback transient run for 1 ms, and
 op_fallbacks stands in signoff/pending after three recorded attempts (design notes, section

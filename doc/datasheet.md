@@ -37,15 +37,14 @@ The trim ladder (segments of 16, 8, 4, 2 and 1 units in R_C's mix) sits in R_S, 
 resistor ratio times U_T·ln 8, about 3.94 mV. The start-up injects a limited current into NG and a
 smaller one into the NMOS cascode line until the core's own current passes a fifteenth of the
 injection, so VREF does not overshoot, and it re-arms when the rail collapses, dips or browns out.
-A kick detector re-arms it when both gate lines are forced to their off rails with the rail up (the
-kick of the restart and stress benches): PG then jumps to VDD while the cascode line VCP lags on its
-diode, and the detector empties the release node.
+It does not re-arm when both gate lines are forced to their off rails with the rail up (the kick
+of the restart and stress benches), and the core then stays at zero current.
 
 | Block | Contents |
 |---|---|
 | tagref_core | M1 and M2 (lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, cascode-bias branches, the VGS multiplier (M_S lv 12/20, R_A, R_B, 0.6 pF clamp), R_S with the ladder segments, the IBIAS copy; drawn, 187.5 × 163.8 µm |
 | tagref_trim | five hv NMOS ladder switches, each with its own hv input stage, and a weak pull-down on each pin |
-| tagref_startup | two rail-limited hv PMOS stacks (23 to 132 nA into NG, about half that into the NMOS cascode line) behind hv NMOS switches, released by a detector that compares a cascoded copy of the PMOS mirror with a copy of M1, and a kick detector that compares PG with VCP; 1.1 to 3.0 nA once settled |
+| tagref_startup | two rail-limited hv PMOS stacks (23 to 132 nA into NG, about half that into the NMOS cascode line) behind hv NMOS switches, released by a detector that compares a cascoded copy of the PMOS mirror with a copy of M1; 1.1 to 3.0 nA once settled |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
 ## Pins

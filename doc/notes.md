@@ -1148,6 +1148,15 @@ The design keeps the cap on W only. That the outcome turns on which node carries
 that the detector's DC state is weakly defined: in the idle state XMK and XMPW both carry nothing,
 so W is set by leakage, and the homotopy's shunts decide it.
 
+The detector was taken out again. With the cap on W alone (commit a3dfdaa), the supply-curve deck
+of `make plots`, a DC sweep from 3.0 V down with the 1 ms optran, stopped at fast with 'Transient
+op failed, timestep too small' (trouble at vdd), where the start-up without the detector (commit
+21f26be) ran it through, and the op bench's crossings rose as in section Operating point without
+a hint. A start-up that stops an integrator's supply sweep costs more than the kick case, which
+needs both gate lines forced to their off rails with the rail up. restart_kick and stress stay
+pending. A detector whose idle state is set by a defined current instead of leakage is the next
+step, and it must fit the 5 nA start-up limit.
+
 Runs of `signoff sim signoff/tagref.toml BENCH --corner tt,slow,fast` on a scratch netlist of
 commit 21f26be with the detector and caps on W and Q added (restart with the cap on W only gave the
 same settling to within 1.1 us and the same overshoots):
