@@ -993,7 +993,10 @@ crossings gave more fallbacks than before (`signoff sim benches/design.toml op -
 The halved stacks alone (commit 21f26be) gave 0 at fast_cold and ff_wcs and 8 at sf_low, so most
 of the rise comes with the detector, whose node W is set only by leakage in the idle state (section
 Kick detector back, with its nodes held). The three signed-off corners with 30 samples are in the
-CI run that fills the README.
+CI run that fills the README. In the CI run of 7ea6de0 the sign-off decks also needed their 1 ms
+fallback: the line bench at tt and slow, the psrr bench at slow and the bias bench in 24 of 30
+slow samples (logs with 'Transient op started'); each still settled on the running core, or the
+bench would have refused its figure.
 
 ### Scratch op runs by part
 
@@ -1070,6 +1073,19 @@ of commit 41bb53d:
 | injection into NG with the core held off (nA, scratch op) | 103.6 | 20.9 | 329.3 |
 | startup_10us (us) | 91.1 | 225.9 | 54.0 |
 | overshoot_startup (mV) | 0.00004 | 0 | 1.13 |
+
+The first cuts of this law failed on the way there:
+
+- Gate on a sub-nanoampere node. 80:1 and 40:1 copies (about 1 pF of gate) hung straight on x,
+  whose diode carries about 0.24 nA at slow, so x took milliseconds to fall: 275 us at tt, and no
+  start at slow. The gain was split into two stages (16:1 from x, then 40:1 from a node at about
+  4 nA), which leaves about 25 um2 of gate on x.
+- Mirror gain below the drawn ratio. A 0.3 um diode at 0.24 nA gave 43 for a drawn 80, and 11 for
+  80 in a second try, so 10.4 and 2.7 nA went into NG at slow. The copies were sized from the
+  measured gain instead (16 and 40), which gave 20.9 nA.
+- Leakage of wide copies at fast. With the wide copies on x, 0.0999 nA leaked into NG once settled
+  at fast. The second stage's own cascoded PG copy now holds its diode at VDD, and the leak fell to
+  0.034 nA.
 
 The operating point solved in every sample, which confirms that a single-valued law cures the
 fold. It was not taken in, for three reasons:
