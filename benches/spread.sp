@@ -68,14 +68,32 @@ if core_loaded < 60 | core_loaded > 160
   let refused = refused + 1
 end
 
-* Print the core current over both analyses
+* Untrimmed VREF at 27 C and 2.3 V, the mismatch figure, at every corner's process
+alter iload dc = 0
+alter vsup dc = 2.3
+dc temp 27 27 1
+let vref_2v3_mv = vecmax(v(vref))*1000
+let core_2v3 = vecmax(i(vib))*1e9
+let refused = dc2.refused
+if core_2v3 < 60 | core_2v3 > 160
+  echo "refused: core at $&core_2v3 nA at 27 C and 2.3 V, outside 60 to 160 nA"
+  let refused = refused + 1
+end
+
+* Print the core current over the three analyses
 let core_low = vecmin(dc1.core)
 let core_high = vecmax(dc1.core)
-if core_loaded < core_low
-  let core_low = core_loaded
+if dc2.core_loaded < core_low
+  let core_low = dc2.core_loaded
 end
-if core_loaded > core_high
-  let core_high = core_loaded
+if dc2.core_loaded > core_high
+  let core_high = dc2.core_loaded
+end
+if core_2v3 < core_low
+  let core_low = core_2v3
+end
+if core_2v3 > core_high
+  let core_high = core_2v3
 end
 echo "core_na = $&core_low"
 echo "core_na = $&core_high"
@@ -90,8 +108,9 @@ if refused = 0
   echo "vref_70c_v = $&dc1.vref_70"
   echo "box_mv = $&dc1.box_mv"
   echo "core_27c_na = $&dc1.core_27"
-  echo "shift_mv_per_na = $&shift_mv_per_na"
-  echo "rout_mohm = $&rout_mohm"
+  echo "shift_mv_per_na = $&dc2.shift_mv_per_na"
+  echo "rout_mohm = $&dc2.rout_mohm"
+  echo "vref_2v3_mv = $&vref_2v3_mv"
 else
   echo "no figures: the core left 60 to 160 nA at $&refused points"
 end
