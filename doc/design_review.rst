@@ -174,6 +174,54 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - minor
      - R_A and R_B are rhigh strips of 0.5 µm. The drawn core is 0.031 mm².
      - layout (signoff/tagref_core.toml)
+   * - R24
+     - Over 300 samples vref_low holds by 0.09 mV at slow (0.2 mV in the 30 samples of CI). The
+       untrimmed σ is 6.6 mV, so the ±43 mV corner shift plus 3σ reaches the ladder's ±62 mV.
+     - serious
+     - Rows vref_sigma (σ of the untrimmed VREF at 27 C and 2.3 V, at most 4.5 mV),
+       vref_low_margin (at least 0.587 V) and vref_high_margin (at most 0.613 V) now run with 30
+       samples at tt, slow and fast. The mismatch budget was measured first (design notes,
+       section Mismatch budget). The area change it points to is not built yet, so vref_sigma
+       (6.64 to 7.02 mV) and vref_low_margin stand in signoff/pending.
+     - rows vref_sigma, vref_low_margin, vref_high_margin; spread and trim benches
+   * - R25
+     - The binary ladder's sign-bit step carries 31 units' mismatch: the largest step exceeds
+       4.0 mV in 45 to 70 % of samples and the span lies between 117 and 128 mV.
+     - serious
+     - Built: 31 equal units at the top of R_S always carry the summing current, and a tree of
+       62 hv NMOS switches in tagref_trim takes VREF off one of the 32 taps. Each code step is one
+       unit, so the transfer is monotonic by construction. The 300-sample record of step and span
+       is in the design notes (section Tapped ladder).
+     - rows trim_step, trim_span; 300-sample model records
+   * - R30
+     - A tapped ladder at the low end of R_S puts the taps on the multiplier, at 0.21 to 0.33 V,
+       so VREF misses the function window at every code.
+     - serious
+     - The units sit between the summing cascode's drain (tap 31) and the fixed part of R_S
+       (tap 0), and the switches are hv NMOS gated to VDD. Without mismatch, on the extracted
+       core, VREF from a ramp is 0.558 to 0.644 V at tt, slow and fast, the largest step
+       3.985 mV (fast) and the smallest span 120.85 mV (slow).
+     - rows function_typical, function_corners, trim_step, trim_span
+   * - R33
+     - σ of 3.3 mV is out of reach through the pair alone, and the summing copy's error reaches
+       VREF as 0.38 V·ε whatever K is.
+     - moderate
+     - Measured: the PMOS copies give 6.07 mV and 76 % of the variance, the pair 3.32 mV and
+       23 %, every other group under 0.7 mV. Four times the copies' area and twice the pair's gave
+       4.30 mV at tt with the settling at slow at 125.2 µs, and some samples stopped their
+       operating point, so it is not built yet. K was not changed.
+     - design notes, section Mismatch budget; row vref_sigma (pending)
+   * - R34
+     - At slow the nominal trimmed low sits 9.9 mV below the 27 C point and rounding takes up to
+       2 mV, which leaves almost nothing for mismatch inside ±2.5 % less 2 mV.
+     - moderate
+     - Not built yet. A scratch run that shortened R_S's rhigh part strip from 7.78 to 2.0 µm
+       raised the trimmed low at slow by 0.5 mV against its 27 C point and moved fast by under
+       0.1 mV (trim bench without mismatch, binary ladder). On the tapped ladder and the
+       extracted core, the same change with R_S's rppd lengthened to hold the centre gave 0.2 mV
+       at slow and 0.06 mV at fast. About 1.5 mV needs roughly 100 kΩ of R_S moved from rhigh to
+       rppd, a change of the rhigh array. vref_low_margin stays pending.
+     - row vref_low_margin (pending)
    * - R26
      - A kick into a stopped core with the rail up lifts VREF to 1.22 V at fast (1.3 to 1.7 V in
        other runs). The stress bench had no kick, and a stress run with a kick stopped with

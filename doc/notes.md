@@ -1189,3 +1189,106 @@ overshoot_startup and overshoot_sweep at most 1.12 mV over the three corners.
 
 The trim bench without mismatch (`--corner slow,tt --samples 0`) ran through at both corners with
 the same codes as before (−11 at slow, 0 at tt).
+
+## Mismatch budget
+
+The untrimmed VREF has σ of about 6.6 to 7.0 mV at every corner (section Mismatch record, 300
+samples), and the margin rows ask for at most 4.5 mV. Each device group's share was measured with
+the group's mismatch alone left on: in a scratch copy of commit 812513a (binary ladder), every
+kit instance outside the group took mm_ok=0, and the spread bench and a scratch deck that reads
+VREF at the centre code and at both end codes ran at tt with 30 samples on the schematic netlists
+(`signoff sim signoff/tagref.toml spread --corner tt --samples 30 --schematic`). A run with every
+instance at mm_ok=0 gave σ under 0.03 mV, so every device type takes the switch.
+
+| Group | Instances | σ of VREF at 27 C, 2.3 V (mV) | Share of the summed variance | σ of the span (mV) |
+|---|---|---|---|---|
+| every group | 283 | 7.39 | | 2.01 |
+| M1/M2 pair | XM1, XM2a to XM2h | 3.32 | 22.6 % | 0.89 |
+| PMOS copies | XMP2, XMP1, XMPS, XMPB | 6.07 | 75.7 % | 1.64 |
+| cascodes and their bias | XMPC*, XMNC2*, XMNB, XMLB, XMNQ, XMLQ | 0.33 | 0.2 % | 0.11 |
+| M_S with R_A and R_B | XMS, XRA*, XRB* | 0.52 | 0.6 % | 0.03 |
+| resistor strips | XRC*, XRS*, XRSH*, XRL* | 0.65 | 0.9 % | 0.20 |
+| start-up and trim cell | the rest | 0.03 | 0 % | 0.05 |
+
+The PMOS copies carry three quarters of the variance, not the pair. Their error reaches VREF
+twice: the copy into M1 moves the core ratio, and the summing copy's error ε adds V_P·ε. The
+3/15 hv copies run in weak inversion at 100 nA, so a threshold offset becomes a current error of
+ΔV_T/(n·U_T). The pair's 3.3 mV agrees with the hand estimate for 80 µm² units. The resistor
+strips and the element are negligible, so the tapped ladder's unit strips need no more area for
+σ. The same groups set the span's spread, which the tapped ladder keeps, because it is a common
+factor (I·R_C against the unit's share of R_C).
+
+Area was then tried on the two groups that matter, on the schematic at tt, with the gate-line
+capacitance that it adds and the settling at slow after a 10 µs ramp (startup_fast, 106.2 µs as
+built). σ was run for the built sizes and one candidate; the other rows ran the settling only.
+
+| PMOS copies W/L | Pair units W/L | σ of VREF at tt (mV) | Settling at slow (µs) |
+|---|---|---|---|
+| 3/15 | 5/16 | 7.39 | 106.2 |
+| 6/30 | 5/16 | | 126.2 |
+| 3/15 | 7/22.4 | | 98.8 |
+| 6/30 | 7/22.4 | 4.30 (28 of 30 samples) | 125.2 |
+| 6/30 | 8/25.6 | | 121.6 |
+| 6.7/33.5 | 7/22.4 | | 132.9 |
+| 9/45 | 5/16 | | 162.3 |
+
+Four times the copies' area (6/30) and twice the pair's (7/22.4) gave σ of 4.30 mV at tt, with
+the settling at slow at 125.2 µs. A larger pair at a fixed W/L ratio keeps I·R_C, but raises the
+untrimmed VREF at tt (+1.2 mV at 7/22.4) and flattens the untrimmed tilt, so the centre and the
+TC null have to be set again with it. Two of the 30 samples of that candidate, and sample 9 of
+the built sizes, stopped the spread bench's operating point with 'Transient op failed, timestep
+too small' on the schematic netlists, and the nominal run of copies at 6.7/33.5 with a 7/22.4 pair
+stopped the same way. The area change is therefore not built: 4.30 mV leaves no margin under
+4.5 mV for slow, whose σ runs 6 % above tt's, and a sizing whose operating point fails in some
+samples would void the locked mismatch rows. vref_sigma stays in signoff/pending.
+
+## Tapped ladder
+
+The binary ladder sat in series at the low end of R_S, so its sign-bit step compared the 16-unit
+segment with the 15 units of the others and carried 31 units' mismatch. The tapped ladder puts 31
+equal units (each an rppd strip of 0.5 × 75 µm with an rhigh head of 0.52 µm, R_C's mix) between
+the summing cascode's drain (tap 31) and the fixed part of R_S (tap 0). They always carry the
+summing current. VREF is read from one tap through a binary tree of 62 hv NMOS switches (W/L
+1/0.45) in tagref_trim: level 0, steered by bit 0, pairs the taps, and level 4 sits at the VREF
+pin. Every bit's input stage drives both gate lines of its level to VDD or VSS from two
+inverters, never from the weak sense node. The tap index is the pin pattern with TRIM4 inverted,
+so every pin low gives tap 16, as the binary ladder's centre code did, and the code map is
+unchanged. Each step is one unit, so the transfer is monotonic by construction. R_S's rppd part
+strip grew from 72.9 to 75.3 µm, because the units' heads and the missing switch resistance moved
+the centre by 0.1 mV.
+
+The switches carry only the load's current, so their resistance leaves VREF's DC value, but it
+adds to the output resistance, more for the high taps, where the gate overdrive at 1.6 V is
+smallest. The gates of the on-switches sit at VDD, so they couple the rail into the ladder.
+
+Runs on the extracted core without mismatch, `signoff sim signoff/tagref.toml BENCH --corner
+tt,slow,fast --samples 0`, on commit 4de9971 against the binary ladder (CI run of 7ea6de0, which
+judged the rows with 30 samples where they ask for them):
+
+| Figure | Binary ladder | Tapped ladder |
+|---|---|---|
+| trim_step, largest (mV) | 3.981 (fast) | 3.985 (fast) |
+| trim_span, smallest (mV) | 121.0 (slow) | 120.8 (slow) |
+| tc after trim at tt (ppm/C) | 42.3 | 30.0 |
+| trimmed VREF at slow, lowest (V) | 0.58971 | 0.58957 |
+| trimmed VREF at fast, highest (V) | 0.60841 | 0.60867 |
+| line_regulation, worst (mV/V) | 0.546 (fast) | 0.582 (fast) |
+| psrr at 1 MHz, worst (dB) | 47.2 (fast) | 31.9 (fast) |
+| startup_10us, slowest (µs) | 109.1 (slow) | 121.0 (slow) |
+| restart dip overshoot, tt / slow / fast (mV) | 7.1 / 0 / 36.9 | 21.4 / 5.6 / 40.3 |
+
+The step window and the trimmed extremes barely moved, because the common factor (the core's
+I·R_C against the unit's share of R_C) still sets every step. The supply rejection fell by 15 dB
+and the dip's overshoot grew, both through the on-switches' gates at VDD, which now sit in VREF's
+path. psrr still meets its row with 11.9 dB to spare, and overshoot_restart was already pending.
+A gate drive that follows VDD through a resistor and a capacitor to VSS would filter both, and it
+is not built.
+
+The layout keeps the ladder units in the rppd array, interdigitated with R_C's and R_S's strips,
+with each unit's rhigh head in line beyond one end of its strip. Every second unit is turned over,
+so each tap joins two units at one end of the array, and the taps run on Metal1 to the core's
+bottom edge, TAP0 to TAP31 in order at 0.6 µm pitch. A head that touched its strip merged the two
+salicide blocks into one, and the deck then checked every contact in the merged block against the
+other resistor's rules (Rppd.c and Rhi.d, 282 errors). A gap of 1.6 µm between head and strip
+cleared it. The core grew from 187.5 × 163.8 µm to 194.0 × 176.6 µm (0.034 mm²), and DRC, LVS
+and extraction pass (`signoff run signoff/tagref_core.toml --only drawn`).
