@@ -1230,17 +1230,21 @@ built). σ was run for the built sizes and one candidate; the other rows ran the
 | 6/30 | 7/22.4 | 4.30 (28 of 30 samples) | 125.2 |
 | 6/30 | 8/25.6 | | 121.6 |
 | 6.7/33.5 | 7/22.4 | | 132.9 |
+| 6.7/33.5 | 7/22.4, with XMLQ and XMLB at 1.75/22.4 | 3.57 (27 of 30 samples), 3.97 at the centre code (30) | 133.6 |
 | 9/45 | 5/16 | | 162.3 |
 
 Four times the copies' area (6/30) and twice the pair's (7/22.4) gave σ of 4.30 mV at tt, with
-the settling at slow at 125.2 µs. A larger pair at a fixed W/L ratio keeps I·R_C, but raises the
+the settling at slow at 125.2 µs. Copies at 6.7/33.5 with the 7/22.4 pair, and the cascode-bias
+NMOS devices XMLQ and XMLB following the pair's density at 1.75/22.4, gave 3.57 mV over 27 samples
+(3.97 mV at the centre code over all 30) and 133.6 µs. It raises the gate capacitance, from the
+kit's cgg at tt, from 1.34 to 3.51 pF on PG and from 1.65 to 3.09 pF on NG. A larger pair at a fixed W/L ratio keeps I·R_C, but raises the
 untrimmed VREF at tt (+1.2 mV at 7/22.4) and flattens the untrimmed tilt, so the centre and the
 TC null have to be set again with it. Two of the 30 samples of that candidate, and sample 9 of
 the built sizes, stopped the spread bench's operating point with 'Transient op failed, timestep
-too small' on the schematic netlists, and the nominal run of copies at 6.7/33.5 with a 7/22.4 pair
-stopped the same way. The area change is therefore not built: 4.30 mV leaves no margin under
-4.5 mV for slow, whose σ runs 6 % above tt's, and a sizing whose operating point fails in some
-samples would void the locked mismatch rows. vref_sigma stays in signoff/pending.
+too small' on the schematic netlists, three of 30 did with the last candidate, and its nominal
+run without the cascode-bias devices following stopped the same way. The area change is therefore not built: the sizings that reach 4.0 mV stop the
+operating point in one sample in ten, which would void the locked mismatch rows, and 4.30 mV leaves
+no margin under 4.5 mV for slow, whose σ runs 6 % above tt's. vref_sigma stays in signoff/pending.
 
 ## Tapped ladder
 
