@@ -216,16 +216,18 @@ the production trim picks at each corner.
 
 ![VREF against supply](vref_supply.png)
 
-Below the operating range VREF does not rise: in the supply_curve run of `make plots` its highest
-point under 1.6 V lies 0.1 to 0.4 mV below its value at 2.3 V, it falls under 90 % of that value
-below 0.91 V (tt), 0.94 V (slow) or 0.87 V (fast), and the rising sweep retraces the falling one.
+Below the operating range VREF does not rise: in the supply_curve run of `make plots` on commit
+e7d4fd0 its highest point under 1.6 V lies 0.2 to 0.4 mV below its value at 2.3 V, and it falls
+under 90 % of that value below 0.91 V (tt), 1.02 V (slow) or 0.87 V (fast). From 1.15 V up the
+rising sweep retraces the falling one within 1 mV. Below that they differ by up to 24 mV (tt),
+68 mV (slow) and 1.2 mV (fast), between 0.54 and 1.14 V, where the core starts again.
 
 ![Start-up from the two supply ramps](startup.png)
 
 ![PSRR against frequency](psrr.png)
 
-The rejection is lowest between 40 and 56 kHz, at 27.3 dB (fast) to 29.0 dB (slow), well below
-the 48 to 50 dB that the psrr row measures at 1 MHz.
+The rejection is lowest between 40 and 50 kHz, at 26.4 dB (fast) to 28.4 dB (slow), in the
+psrr_curve run of `make plots` on commit e7d4fd0, below what the psrr row measures at 1 MHz.
 
 ![tagref_core layout](tagref_core_layout.png)
 
