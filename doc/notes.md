@@ -1202,7 +1202,7 @@ instance at mm_ok=0 gave σ under 0.03 mV, so every device type takes the switch
 
 | Group | Instances | σ of VREF at 27 C, 2.3 V (mV) | Share of the summed variance | σ of the span (mV) |
 |---|---|---|---|---|
-| every group | 283 | 7.39 | | 2.01 |
+| every group | 283 | 7.39 (centre code, 30 samples; the spread bench gave 7.52 over 29) | | 2.01 |
 | M1/M2 pair | XM1, XM2a to XM2h | 3.32 | 22.6 % | 0.89 |
 | PMOS copies | XMP2, XMP1, XMPS, XMPB | 6.07 | 75.7 % | 1.64 |
 | cascodes and their bias | XMPC*, XMNC2*, XMNB, XMLB, XMNQ, XMLQ | 0.33 | 0.2 % | 0.11 |
@@ -1244,7 +1244,16 @@ the built sizes, stopped the spread bench's operating point with 'Transient op f
 too small' on the schematic netlists, three of 30 did with the last candidate, and its nominal
 run without the cascode-bias devices following stopped the same way. The area change is therefore not built: the sizings that reach 4.0 mV stop the
 operating point in one sample in ten, which would void the locked mismatch rows, and 4.30 mV leaves
-no margin under 4.5 mV for slow, whose σ runs 6 % above tt's. vref_sigma stays in signoff/pending.
+no margin under 4.5 mV for slow, whose σ runs 6 % above tt's.
+
+The last candidate was run again on the tapped ladder (commit 4de9971, schematic netlists, 30
+samples): σ of vref_2v3_mv was 3.85, 3.94 and 3.72 mV at tt, slow and fast against 7.26 mV as
+built at tt, none of the tt samples and two of the slow samples stopped their operating point,
+and the settling at slow rose from 114.1 to 140.6 µs. The longer pair also lowers M1's VGS at
+fast and 70 C from 130 to 120 mV and steepens the untrimmed slope at fast from +34.6 to
++61.6 µV/K, so the trimmed TC at fast will grow, and the start-up's M1 copy (XMNE) no longer
+matches the pair's density, which lowers the settled start-up current at slow from 1.06 to
+0.72 nA. The trimmed TC and the layout with these sizes were not run. vref_sigma stays in signoff/pending.
 
 ## Tapped ladder
 
