@@ -11,8 +11,8 @@ Rsup sup vdd 10
 
 * Core with the schematic start-up, trim switches and filter
 Xstartup vdd 0 pg ng vcn vcp tagref_startup
-Xcore vdd 0 ibias pg ng vcn vcp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 tagref_core
-Xtrim vdd 0 pg trim4 trim3 trim2 trim1 trim0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap19 tap20 tap21 tap22 tap23 tap24 tap25 tap26 tap27 tap28 tap29 tap30 tap31 vref tagref_trim
+Xcore vdd 0 vref ibias pg ng vcn vcp t0 t1 t2 t3 t4 t5 tagref_core
+Xtrim vdd 0 pg trim4 trim3 trim2 trim1 trim0 t0 t1 t2 t3 t4 t5 tagref_trim
 Xfilter vref 0 tagref_filter
 
 * Trim pins held low, untrimmed

@@ -19,14 +19,14 @@ Vstartup_ss_slow startup_ss_slow 0 0
 
 * leaves as in the top level, 10 us ramp
 Xstartup_fast startup_dd_fast startup_ss_fast PG_fast NG_fast VCN_fast VCP_fast tagref_startup
-Xcore_fast VDD_fast 0 IBIAS_fast PG_fast NG_fast VCN_fast VCP_fast TAP0_fast TAP1_fast TAP2_fast TAP3_fast TAP4_fast TAP5_fast TAP6_fast TAP7_fast TAP8_fast TAP9_fast TAP10_fast TAP11_fast TAP12_fast TAP13_fast TAP14_fast TAP15_fast TAP16_fast TAP17_fast TAP18_fast TAP19_fast TAP20_fast TAP21_fast TAP22_fast TAP23_fast TAP24_fast TAP25_fast TAP26_fast TAP27_fast TAP28_fast TAP29_fast TAP30_fast TAP31_fast tagref_core
-Xtrim_fast VDD_fast 0 PG_fast TRIM4_fast TRIM3_fast TRIM2_fast TRIM1_fast TRIM0_fast TAP0_fast TAP1_fast TAP2_fast TAP3_fast TAP4_fast TAP5_fast TAP6_fast TAP7_fast TAP8_fast TAP9_fast TAP10_fast TAP11_fast TAP12_fast TAP13_fast TAP14_fast TAP15_fast TAP16_fast TAP17_fast TAP18_fast TAP19_fast TAP20_fast TAP21_fast TAP22_fast TAP23_fast TAP24_fast TAP25_fast TAP26_fast TAP27_fast TAP28_fast TAP29_fast TAP30_fast TAP31_fast VREF_fast tagref_trim
+Xcore_fast VDD_fast 0 VREF_fast IBIAS_fast PG_fast NG_fast VCN_fast VCP_fast T0_fast T1_fast T2_fast T3_fast T4_fast T5_fast tagref_core
+Xtrim_fast VDD_fast 0 PG_fast TRIM4_fast TRIM3_fast TRIM2_fast TRIM1_fast TRIM0_fast T0_fast T1_fast T2_fast T3_fast T4_fast T5_fast tagref_trim
 Xfilter_fast VREF_fast 0 tagref_filter
 
 * leaves as in the top level, 1 ms ramp
 Xstartup_slow startup_dd_slow startup_ss_slow PG_slow NG_slow VCN_slow VCP_slow tagref_startup
-Xcore_slow VDD_slow 0 IBIAS_slow PG_slow NG_slow VCN_slow VCP_slow TAP0_slow TAP1_slow TAP2_slow TAP3_slow TAP4_slow TAP5_slow TAP6_slow TAP7_slow TAP8_slow TAP9_slow TAP10_slow TAP11_slow TAP12_slow TAP13_slow TAP14_slow TAP15_slow TAP16_slow TAP17_slow TAP18_slow TAP19_slow TAP20_slow TAP21_slow TAP22_slow TAP23_slow TAP24_slow TAP25_slow TAP26_slow TAP27_slow TAP28_slow TAP29_slow TAP30_slow TAP31_slow tagref_core
-Xtrim_slow VDD_slow 0 PG_slow TRIM4_slow TRIM3_slow TRIM2_slow TRIM1_slow TRIM0_slow TAP0_slow TAP1_slow TAP2_slow TAP3_slow TAP4_slow TAP5_slow TAP6_slow TAP7_slow TAP8_slow TAP9_slow TAP10_slow TAP11_slow TAP12_slow TAP13_slow TAP14_slow TAP15_slow TAP16_slow TAP17_slow TAP18_slow TAP19_slow TAP20_slow TAP21_slow TAP22_slow TAP23_slow TAP24_slow TAP25_slow TAP26_slow TAP27_slow TAP28_slow TAP29_slow TAP30_slow TAP31_slow VREF_slow tagref_trim
+Xcore_slow VDD_slow 0 VREF_slow IBIAS_slow PG_slow NG_slow VCN_slow VCP_slow T0_slow T1_slow T2_slow T3_slow T4_slow T5_slow tagref_core
+Xtrim_slow VDD_slow 0 PG_slow TRIM4_slow TRIM3_slow TRIM2_slow TRIM1_slow TRIM0_slow T0_slow T1_slow T2_slow T3_slow T4_slow T5_slow tagref_trim
 Xfilter_slow VREF_slow 0 tagref_filter
 
 * next stages: 0.5 pF of hv gate, no DC path

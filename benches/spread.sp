@@ -25,11 +25,11 @@ Iload vref 0 0
 * A failed operating point falls back to a transient: run it for 1 ms in 0.1 us steps, so that
 * the start-up and the filter settle, instead of ngspice's 10 us that leaves the core starting
 optran 1 1 1 0.1u 1m 0
-save v(vref) v(xdut.xcore.elem) i(vib)
+save v(vref) v(xdut.t0) i(vib)
 dc temp 0 70 1
 
 * Points 0, 27 and 70 are 0, 27 and 70 C
-let element = v(xdut.xcore.elem)
+let element = v(xdut.t0)
 let box_mv = (vecmax(v(vref)) - vecmin(v(vref)))*1000
 let core = i(vib)*1e9
 let vref = v(vref)

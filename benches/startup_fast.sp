@@ -15,8 +15,8 @@ Vstartup_ss startup_ss 0 0
 
 * leaves as in the top level
 Xstartup startup_dd startup_ss PG NG VCN VCP tagref_startup
-Xcore VDD 0 IBIAS PG NG VCN VCP TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 tagref_core
-Xtrim VDD 0 PG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31 VREF tagref_trim
+Xcore VDD 0 VREF IBIAS PG NG VCN VCP T0 T1 T2 T3 T4 T5 tagref_core
+Xtrim VDD 0 PG TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T0 T1 T2 T3 T4 T5 tagref_trim
 Xfilter VREF 0 tagref_filter
 
 * loads of the next stage, 0.5 pF of hv gate on VREF

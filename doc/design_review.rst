@@ -188,17 +188,19 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - The binary ladder's sign-bit step carries 31 units' mismatch: the largest step exceeds
        4.0 mV in 45 to 70 % of samples and the span lies between 117 and 128 mV.
      - serious
-     - Built: 31 equal units at the top of R_S always carry the summing current, and a tree of
-       62 hv NMOS switches in tagref_trim takes VREF off one of the 32 taps. Each code step is one
-       unit, so the transfer is monotonic by construction. The 300-sample record of step and span
-       is in the design notes (section Tapped ladder).
-     - rows trim_step, trim_span; 300-sample model records
+     - Built at commit 4de9971: 31 equal units at the top of R_S always carry the summing
+       current, and a tree of 62 hv NMOS switches in tagref_trim takes VREF off one of the 32
+       taps. It was taken out again because slow sample 28 of the trim bench stopped its
+       temperature sweep's operating point in CI (design notes, section Tapped ladder). Open in
+       signoff/pending, with the 300-sample record.
+     - tagref_trim_tapped_ladder and trim_record_300 (pending)
    * - R30
      - A tapped ladder at the low end of R_S puts the taps on the multiplier, at 0.21 to 0.33 V,
        so VREF misses the function window at every code.
      - serious
-     - The units sit between the summing cascode's drain (tap 31) and the fixed part of R_S
-       (tap 0), and the switches are hv NMOS gated to VDD. Without mismatch, on the extracted
+     - In the tapped ladder of commit 4de9971 (taken out again, R25) the units sat between the
+       summing cascode's drain (tap 31) and the fixed part of R_S (tap 0), and the switches were
+       hv NMOS gated to VDD. Without mismatch, on the extracted
        core, VREF from a ramp is 0.558 to 0.644 V at tt, slow and fast, the largest step
        3.985 mV (fast) and the smallest span 120.85 mV (slow).
      - rows function_typical, function_corners, trim_step, trim_span

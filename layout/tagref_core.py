@@ -7,7 +7,7 @@ import pya
 RPPD_W = "0.5u"
 RPPD_UNIT_L = 75.0
 RPPD_RC_PART_L = 38.5
-RPPD_RS_PART_L = 75.3
+RPPD_RS_PART_L = 72.9
 RHIGH_W = "0.5u"
 RHIGH_UNIT_L = 67.6
 RC_UNITS = 16
@@ -16,34 +16,19 @@ RA_STRIPS = 31
 RB_STRIPS = 40
 RSH_STRIPS = 4
 RHIGH_RS_PART_L = 7.78
-LADDER_UNITS = 31
-LADDER_HEAD_L = 0.52
+LADDER_SEGMENTS = [(16, 9.85), (8, 4.87), (4, 2.39), (2, 1.14), (1, 0.52)]
 RC_HEAD_L = 10.8
 MIM_SIDE = "20u"
 
-# Transistors as W and L in um
-CORE_W, CORE_L = 5.0, 16.0  # M1 and each M2 unit, 80 um2 for the pair's offset
-CORE_EDGE_W = 2.0  # dummy rows above and below the pair
-MIRROR_W, MIRROR_L = 3.0, 15.0  # each PMOS copy, drawn as two halves
-QUARTER_W, QUARTER_L = 0.75, 15.0  # XMPN, a quarter copy for 25 nA
-BIAS_W, BIAS_L = 1.25, 16.0  # XMLB and XMLQ, M1 density at 25 nA
-SUM_W, SUM_L = 12.0, 20.0  # M_S, long L for a narrow threshold spread
-NCASCODE_W, NCASCODE_L = 2.4, 2.0  # each of the eight M2 cascodes
-NBIAS_W, NBIAS_L = 1.0, 2.0  # XMNB and XMNQ
-PCASCODE_W, PCASCODE_L = 4.0, 2.0  # PMOS cascodes, saturated at 1.6 V
-PDIODE_W, PDIODE_L = 0.3, 60.0  # XMPD, vcp diode at 25 nA
-
 # Pitches and clearances in um
 STRIP_PITCH = 0.7
-HEAD_GAP = 1.6
 TRACK_PITCH = 0.7
 SPINE_PITCH = 0.6
 DEVICE_GAP = 1.6
 RING_CLEARANCE = 1.2
 BAND_GAP = 2.5
 
-PORTS = ["VDD", "VSS", "IBIAS", "PG", "NG", "vcn", "vcp"]
-TAPS = [f"TAP{k}" for k in range(LADDER_UNITS + 1)]
+PORTS = ["VDD", "VSS", "VREF", "IBIAS", "PG", "NG", "vcn", "vcp", "T0", "T1", "T2", "T3", "T4", "T5"]
 OUTPUT = "build/layout/tagref_core.gds"
 
 layout = pya.Layout()
@@ -84,16 +69,14 @@ def pcell(name, **params):
 
 # Device table
 # A row is a list of items placed left to right. Each item gives its PCell, its parameters
-# and the nets on its pins; a MOS is (drain, gate, source), a strip is (bottom, top). A ladder
-# unit is an rppd strip with its rhigh head in line beyond one end, the head carrying that
-# end's net.
+# and the nets on its pins; a MOS is (drain, gate, source), a strip is (bottom, top).
 
 def mos(kind, w, l, drain, gate, source):
     return {"cell": kind, "w": w, "l": l, "nets": (drain, gate, source)}
 
 
-def strip(kind, w, l, bottom, top_net, head=None):
-    return {"cell": kind, "w": w, "l": l, "nets": (bottom, top_net), "head": head}
+def strip(kind, w, l, bottom, top_net):
+    return {"cell": kind, "w": w, "l": l, "nets": (bottom, top_net)}
 
 
 def chain(kind, w, pieces):
@@ -122,61 +105,59 @@ def series(lengths, node_list):
 
 # Interdigitate R_C, R_S and the ladder units in the rppd array, part strips last
 rc_pieces = series([RPPD_UNIT_L] * RC_UNITS + [RPPD_RC_PART_L], nodes("rc", RC_UNITS + 1, last="VSS"))
-rs_pieces = series([RPPD_UNIT_L] * RS_UNITS + [RPPD_RS_PART_L], nodes("sp", RS_UNITS + 1, last="elem"))
+rs_pieces = series([RPPD_UNIT_L] * RS_UNITS + [RPPD_RS_PART_L], nodes("sp", RS_UNITS + 1, last="T5"))
+ladder_pieces = []
+for index, (units, _) in enumerate(LADDER_SEGMENTS):
+    ladder_pieces += series([RPPD_UNIT_L] * units, nodes(f"l{units}_", units, last=f"T{4 - index}"))
 rc_strips = chain("rppd", RPPD_W, rc_pieces)
 rs_strips = chain("rppd", RPPD_W, rs_pieces)
-
-# Turn every second ladder unit over, so each tap joins two units at one end of the array
-ladder_strips = []
-for index, unit in enumerate(chain("rppd", RPPD_W, series([RPPD_UNIT_L] * LADDER_UNITS, TAPS))):
-    unit["head"] = (LADDER_HEAD_L, +1 if index % 2 == 0 else -1)
-    ladder_strips.append(unit)
+ladder_strips = chain("rppd", RPPD_W, ladder_pieces)
 rppd_dummy = strip("rppd", RPPD_W, RPPD_UNIT_L, "VSS", "VSS")
 rppd_row = ([rppd_dummy] * 2 + spread([rc_strips[:-1], rs_strips[:-1], ladder_strips])
             + [rc_strips[-1], rs_strips[-1]] + [rppd_dummy] * 2)
 
-# Interleave R_A and R_B in the rhigh array after the XRSH strips, R_C's head last
-ra_strips = chain("rhigh", RHIGH_W, series([RHIGH_UNIT_L] * RA_STRIPS, nodes("a", RA_STRIPS, first="elem", last="g")))
+# Interleave R_A and R_B in the rhigh array after the XRSH strips, heads last
+ra_strips = chain("rhigh", RHIGH_W, series([RHIGH_UNIT_L] * RA_STRIPS, nodes("a", RA_STRIPS, first="T0", last="g")))
 rb_strips = chain("rhigh", RHIGH_W, series([RHIGH_UNIT_L] * RB_STRIPS, nodes("b", RB_STRIPS, first="g", last="VSS")))
-rsh_strips = chain("rhigh", RHIGH_W, series([RHIGH_UNIT_L] * RSH_STRIPS + [RHIGH_RS_PART_L], nodes("sh", RSH_STRIPS + 1, first="TAP0", last="sp0")))
-rc_head = strip("rhigh", RHIGH_W, RC_HEAD_L, "nr", "rc0")
+rsh_strips = chain("rhigh", RHIGH_W, series([RHIGH_UNIT_L] * RSH_STRIPS + [RHIGH_RS_PART_L], nodes("sh", RSH_STRIPS + 1, first="VREF", last="sp0")))
+heads = [strip("rhigh", RHIGH_W, RC_HEAD_L, "nr", "rc0")]
+heads += [strip("rhigh", RHIGH_W, length, f"T{5 - index}", f"l{units}_0") for index, (units, length) in enumerate(LADDER_SEGMENTS)]
 rhigh_dummy = strip("rhigh", RHIGH_W, RHIGH_UNIT_L, "VSS", "VSS")
-rhigh_row = [rhigh_dummy] * 2 + rsh_strips + spread([ra_strips, rb_strips]) + [rc_head] + [rhigh_dummy] * 2
+rhigh_row = [rhigh_dummy] * 2 + rsh_strips + spread([ra_strips, rb_strips]) + heads + [rhigh_dummy] * 2
 
 # Put M1 in the centre of the eight M2 units, the bias devices in the top row
-m2 = mos("nmos", CORE_W, CORE_L, "n2", "NG", "nr")
-m1 = mos("nmos", CORE_W, CORE_L, "VSS", "NG", "NG")
-core_dummy = mos("nmos", CORE_W, CORE_L, "VSS", "VSS", "VSS")
-edge_dummy = mos("nmos", CORE_EDGE_W, CORE_L, "VSS", "VSS", "VSS")
-small_dummy = mos("nmos", BIAS_W, BIAS_L, "VSS", "VSS", "VSS")
+m2 = mos("nmos", 5, 16, "n2", "NG", "nr")
+m1 = mos("nmos", 5, 16, "VSS", "NG", "NG")
+core_dummy = mos("nmos", 5, 16, "VSS", "VSS", "VSS")
+edge_dummy = mos("nmos", 2, 16, "VSS", "VSS", "VSS")
+small_dummy = mos("nmos", 1.25, 16, "VSS", "VSS", "VSS")
 core_rows = [
     [edge_dummy] * 5,
     [core_dummy, m2, m2, m2, core_dummy],
     [core_dummy, m2, m1, m2, core_dummy],
     [core_dummy, m2, m2, m2, core_dummy],
     [edge_dummy] * 5,
-    [small_dummy, mos("nmos", BIAS_W, BIAS_L, "nb", "nb", "VSS"), mos("nmos", BIAS_W, BIAS_L, "q", "NG", "VSS"),
-     mos("nmos", SUM_W, SUM_L, "elem", "g", "VSS"), small_dummy],
+    [small_dummy, mos("nmos", 1.25, 16, "nb", "nb", "VSS"), mos("nmos", 1.25, 16, "q", "NG", "VSS"),
+     mos("nmos", 12, 20, "T0", "g", "VSS"), small_dummy],
 ]
 
 # Line up the NMOS cascodes and the hv bias devices
-hv_dummy = mos("nmosHV", NCASCODE_W, NCASCODE_L, "VSS", "VSS", "VSS")
-cascode_rows = [[hv_dummy, mos("nmosHV", NBIAS_W, NBIAS_L, "vcn", "vcn", "nb")]
-                + [mos("nmosHV", NCASCODE_W, NCASCODE_L, "PG", "vcn", "n2")] * 8
-                + [mos("nmosHV", NBIAS_W, NBIAS_L, "vcp", "vcn", "q"), hv_dummy]]
+hv_dummy = mos("nmosHV", 2.4, 2, "VSS", "VSS", "VSS")
+cascode_rows = [[hv_dummy, mos("nmosHV", 1, 2, "vcn", "vcn", "nb")] + [mos("nmosHV", 2.4, 2, "PG", "vcn", "n2")] * 8
+                + [mos("nmosHV", 1, 2, "vcp", "vcn", "q"), hv_dummy]]
 
-# Split each mirror copy into two halves about the centre, cascodes above
-mirror_dummy = mos("pmosHV", MIRROR_W / 2, MIRROR_L, "VDD", "VDD", "VDD")
-cascode_dummy = mos("pmosHV", PCASCODE_W, PCASCODE_L, "VDD", "VDD", "VDD")
-short_dummy = mos("pmosHV", PDIODE_W, 2, "VDD", "VDD", "VDD")
+# Split each mirror copy into two 1.5u halves about the centre, cascodes above
+mirror_dummy = mos("pmosHV", 1.5, 15, "VDD", "VDD", "VDD")
+cascode_dummy = mos("pmosHV", 4, 2, "VDD", "VDD", "VDD")
+short_dummy = mos("pmosHV", 0.3, 2, "VDD", "VDD", "VDD")
 
 
 def mirror(net):
-    return mos("pmosHV", MIRROR_W / 2, MIRROR_L, net, "PG", "VDD")
+    return mos("pmosHV", 1.5, 15, net, "PG", "VDD")
 
 
 def cascode(drain, source):
-    return mos("pmosHV", PCASCODE_W, PCASCODE_L, drain, "vcp", source)
+    return mos("pmosHV", 4, 2, drain, "vcp", source)
 
 
 pmos_rows = [
@@ -186,9 +167,9 @@ pmos_rows = [
     [mirror_dummy, mirror("pb"), mirror("ps"), mirror_dummy],
     [mirror_dummy, mirror("p1"), mirror("p2"), mirror_dummy],
     [mirror_dummy] * 4,
-    [cascode_dummy, cascode("PG", "p2"), cascode("NG", "p1"), cascode("TAP31", "ps"), cascode("IBIAS", "pb"), cascode_dummy,
-     mos("pmosHV", QUARTER_W, QUARTER_L, "vcn", "PG", "VDD"), mos("pmosHV", QUARTER_W, QUARTER_L, "VDD", "VDD", "VDD")],
-    [short_dummy, mos("pmosHV", PDIODE_W, PDIODE_L, "vcp", "vcp", "VDD"), short_dummy],
+    [cascode_dummy, cascode("PG", "p2"), cascode("NG", "p1"), cascode("VREF", "ps"), cascode("IBIAS", "pb"), cascode_dummy,
+     mos("pmosHV", 0.75, 15, "vcn", "PG", "VDD"), mos("pmosHV", 0.75, 15, "VDD", "VDD", "VDD")],
+    [short_dummy, mos("pmosHV", 0.3, 60, "vcp", "vcp", "VDD"), short_dummy],
 ]
 
 # Stack the bands from the bottom in two columns, either side of the spine
@@ -214,14 +195,6 @@ def item_size(item):
     return item["l"] + 0.68, item["w"]
 
 
-def head_reach(item):
-    """How far a ladder unit's head lies below and above its strip."""
-    if not is_strip(item) or item["head"] is None:
-        return 0.0, 0.0
-    length, side = item["head"]
-    return (HEAD_GAP + length, 0.0) if side < 0 else (0.0, HEAD_GAP + length)
-
-
 def place_row(row):
     x, pins, placed, previous = 0.0, [], [], None
     for item in row:
@@ -233,8 +206,7 @@ def place_row(row):
         placed.append((item, x))
         if is_strip(item):
             centre = x + 0.25
-            below, above = head_reach(item)
-            pins += [(item["nets"][0], centre, -below - 0.28, -1), (item["nets"][1], centre, height + above + 0.28, +1)]
+            pins += [(item["nets"][0], centre, -0.28, -1), (item["nets"][1], centre, height + 0.28, +1)]
             x += STRIP_PITCH
         else:
             drain, gate, source = item["nets"]
@@ -290,8 +262,6 @@ for channel in channels:
         if net in spine_nets:
             reach = 1e6 + spine_nets.index(net)
             spans[net] = (-reach, spans[net][1]) if toward_left else (spans[net][0], reach)
-        if net in TAPS and not toward_left:
-            spans[net] = (-2e6 + TAPS.index(net), spans[net][1])
     channel["spans"] = spans
     channel["lanes"] = pack(spans, 0.8)
     channel["count"] = max(channel["lanes"].values(), default=0) + 1
@@ -304,15 +274,13 @@ for band in BANDS:
     y += 0.6 + RING_CLEARANCE
     band["taps"] = []
     for index, row in enumerate(band["placed"]):
-        deepest = max(head_reach(item)[0] for item, _ in row["placed"])
         if "below" in row:
             channel = row["below"]
-            row["base"] = y + (channel["count"] - 1) * TRACK_PITCH + 1.4 + deepest
-            channel["y"] = [row["base"] - 1.4 - deepest - lane * TRACK_PITCH for lane in range(channel["count"])]
+            row["base"] = y + (channel["count"] - 1) * TRACK_PITCH + 1.4
+            channel["y"] = [row["base"] - 1.4 - lane * TRACK_PITCH for lane in range(channel["count"])]
         else:
             row["base"] = y
-        tallest = max(item_size(item)[1] + head_reach(item)[1] + (0.45 if is_strip(item) else 0.6)
-                      for item, _ in row["placed"])
+        tallest = max(item_size(item)[1] + (0.45 if is_strip(item) else 0.6) for item, _ in row["placed"])
         channel = row["above"]
         channel["y"] = [row["base"] + tallest + 0.7 + lane * TRACK_PITCH for lane in range(channel["count"])]
         for side in ("below", "above"):
@@ -338,15 +306,15 @@ for channel in channels:
 
 # A net on both sets is joined across on Metal2 at a height clear of every lane, as near
 # its lines as can be. The MIM sits over the rhigh strips and takes its plates down to the
-# right-hand elem and g lines.
+# right-hand T0 and g lines.
 lane_heights = [y_lane for channel in channels for y_lane in channel["y"]]
 top_height = max(band["top"] for band in BANDS)
 free = [y for y in (k * TRACK_PITCH for k in range(int(top_height / TRACK_PITCH)))
         if all(abs(y - y_lane) > 0.8 for y_lane in lane_heights)]
 rhigh_base = BANDS[2]["placed"][0]["base"]
-mim_stack_y = {"elem": min(y for y in free if y > rhigh_base + 4.0)}
-mim_stack_y["g"] = min(y for y in free if y > mim_stack_y["elem"] + 3.0)
-mim_base = mim_stack_y["elem"] - 5.0
+mim_stack_y = {"T0": min(y for y in free if y > rhigh_base + 4.0)}
+mim_stack_y["g"] = min(y for y in free if y > mim_stack_y["T0"] + 3.0)
+mim_base = mim_stack_y["T0"] - 5.0
 free = [y for y in free if y not in mim_stack_y.values()]
 joins = {}
 for net in spine_nets:
@@ -381,11 +349,6 @@ for band in BANDS:
     band["ring_right"] = band["x"] + band["width"] + RING_CLEARANCE + 0.6
 
 
-# Bring the taps down to the bottom edge on lines left of the rppd array, in order
-def tap_x(net):
-    return BANDS[0]["ring_left"] - 1.2 - (LADDER_UNITS - TAPS.index(net)) * SPINE_PITCH
-
-
 # Draw the devices, rings, tap strips and wells
 
 def ring(x1, y1, x2, y2, kind):
@@ -417,18 +380,6 @@ def draw_item(item, x, y):
     if is_strip(item):
         cell = pcell(item["cell"], w=item["w"], l=f"{round(item['l'], 3)}u")
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-        if item["head"] is not None:
-            # Strap the head to the strip's end contact. HEAD_GAP keeps the two EXTBlock shapes
-            # 0.38 um apart: merged, they made the deck check every contact of the array against
-            # the salicide block of the other resistor kind (Rppd.c, Rhi.d).
-            length, side = item["head"]
-            y_head = y - HEAD_GAP - length if side < 0 else y + item["l"] + HEAD_GAP
-            head = pcell("rhigh", w=RHIGH_W, l=f"{length}u")
-            top.insert(pya.DCellInstArray(head.cell_index(), pya.DTrans(x, y_head)))
-            if side < 0:
-                box("Metal1", x + 0.02, y_head + length + 0.3, x + 0.48, y - 0.3)
-            else:
-                box("Metal1", x + 0.02, y + item["l"] + 0.3, x + 0.48, y_head - 0.3)
         return
     cell = pcell(item["cell"], w=f"{item['w']}u", l=f"{item['l']}u", ng="1")
     top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
@@ -452,7 +403,6 @@ for band in BANDS:
         box(layer, band["ring_left"] - margin, band["bottom"] - margin, band["ring_right"] + margin, band["top"] + margin)
 
 # Run the pin stubs on Metal1 to their lanes, the lanes on Metal2 to the spine
-tap_tops = {}
 for channel in channels:
     band = BANDS[channel["band"]]
     origin = band["x"]
@@ -470,10 +420,6 @@ for channel in channels:
             via1(x_spine, y_lane)
         else:
             low, high = origin + low, origin + high
-        if net in TAPS and band["side"] == "left":
-            low = tap_x(net)
-            via1(low, y_lane)
-            tap_tops[net] = max(tap_tops.get(net, y_lane), y_lane)
         box("Metal2", low - 0.15, y_lane - 0.15, high + 0.15, y_lane + 0.15)
         if net == ring_net:
             via1(band["ring_left"] + 0.3 if band["side"] == "right" else band["ring_right"] - 0.3, y_lane)
@@ -497,24 +443,20 @@ def stack(x, y):
     square("Metal5", x, y, 1.0)
 
 
-mim_x = max(spine_x("elem"), spine_x("g")) + 3.0
+mim_x = max(spine_x("T0"), spine_x("g")) + 3.0
 top.insert(pya.DCellInstArray(pcell("cmim", w=MIM_SIDE, l=MIM_SIDE).cell_index(), pya.DTrans(mim_x, mim_base)))
 for net, y_stack in mim_stack_y.items():
     stack(spine_x(net), y_stack)
-x_top, y_top = spine_x("elem"), mim_stack_y["elem"]
+x_top, y_top = spine_x("T0"), mim_stack_y["T0"]
 square("TopVia1", x_top, y_top, 0.42)
 box("TopMetal1", x_top - 0.9, y_top - 0.9, mim_x + 3.0, y_top + 0.9)
 x_bottom, y_bottom = spine_x("g"), mim_stack_y["g"]
 box("Metal5", x_bottom - 0.3, y_bottom - 0.3, mim_x, y_bottom + 0.3)
 
-# Label the ports on the spine, the taps at the bottom edge
+# Label the ports on the spine
 for net in PORTS:
     side = "right" if (net, "right") in spine_spans else "left"
     top.shapes(LAYER["Metal1.text"]).insert(pya.DText(net, spine_x(net, side), spine_spans[(net, side)][0]))
-bottom_edge = min(band["bottom"] for band in BANDS) - 0.1
-for net in TAPS:
-    box("Metal1", tap_x(net) - 0.15, bottom_edge, tap_x(net) + 0.15, tap_tops[net] + 0.15)
-    top.shapes(LAYER["Metal1.text"]).insert(pya.DText(net, tap_x(net), bottom_edge + 0.15))
 
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 layout.write(OUTPUT)

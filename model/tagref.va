@@ -35,8 +35,14 @@ module tagref(VDD, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real rppd_tc1 = 0.17e-3;
     parameter real rppd_tc2 = 0.0;
 
-    // Trim ladder unit, in the core's mix
-    parameter real unit = 40.2e3 from (0:inf);
+    // Trim ladder in the core's mix, and its switches
+    parameter real unit = 39.6e3 from (0:inf);
+    parameter real n16 = 16.0 from [0:inf);
+    parameter real n8 = 8.0 from [0:inf);
+    parameter real n4 = 4.0 from [0:inf);
+    parameter real n2 = 2.0 from [0:inf);
+    parameter real n1 = 1.0 from [0:inf);
+    parameter real rsw = 29.0 from [0:inf);
 
     // Supply, output and pins
     parameter real line = 0.3e-3;
@@ -46,8 +52,8 @@ module tagref(VDD, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
     parameter real pin_width = 0.02 from (0:inf);
     parameter real rpin = 1e9 from (0:inf);
 
-    real dt, ut, high, low, core, ptat, current, ladder, summing;
-    real divider, element, vgs, device, bit4, bit3, bit2, bit1, bit0, tap, vint;
+    real dt, ut, high, low, core, ptat, current, ladder, switches, summing;
+    real divider, element, vgs, device, inside16, inside8, inside4, inside2, inside1, vint;
     integer pass;
 
     analog begin
@@ -63,17 +69,18 @@ module tagref(VDD, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
         ptat = kcore * (1 + kcore_tc1 * dt + kcore_tc2 * dt * dt) * ut * ln(8.0);
         current = ptat / core;
 
-        // Read the pins into the tap index, TRIM4 inverted, so that every pin low gives tap 16
-        bit4 = 0.5 * (1 + tanh((V(TRIM4, VSS) - vpin) / pin_width));
-        bit3 = 0.5 * (1 + tanh((V(TRIM3, VSS) - vpin) / pin_width));
-        bit2 = 0.5 * (1 + tanh((V(TRIM2, VSS) - vpin) / pin_width));
-        bit1 = 0.5 * (1 + tanh((V(TRIM1, VSS) - vpin) / pin_width));
-        bit0 = 0.5 * (1 + tanh((V(TRIM0, VSS) - vpin) / pin_width));
-        tap = 16 * (1 - bit4) + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0;
+        // Read the pins, TRIM4 as the sign bit
+        inside16 = 0.5 * (1 - tanh((V(TRIM4, VSS) - vpin) / pin_width));
+        inside8 = 0.5 * (1 + tanh((V(TRIM3, VSS) - vpin) / pin_width));
+        inside4 = 0.5 * (1 + tanh((V(TRIM2, VSS) - vpin) / pin_width));
+        inside2 = 0.5 * (1 + tanh((V(TRIM1, VSS) - vpin) / pin_width));
+        inside1 = 0.5 * (1 + tanh((V(TRIM0, VSS) - vpin) / pin_width));
 
-        // Fixed part of R_S, and the ladder units below the tap
+        // Ladder segments in circuit, and the switches across the others
+        ladder = unit * (rc_rhigh * high + (1 - rc_rhigh) * low)
+            * (n16 * inside16 + n8 * inside8 + n4 * inside4 + n2 * inside2 + n1 * inside1);
+        switches = rsw * (n16 * (1 - inside16) + n8 * (1 - inside8) + n4 * (1 - inside4) + n2 * (1 - inside2) + n1 * (1 - inside1));
         summing = rs * (rs_rhigh * high + (1 - rs_rhigh) * low);
-        ladder = unit * (rc_rhigh * high + (1 - rc_rhigh) * low) * tap;
 
         // Solve the multiplier, whose divider takes its share of the current ahead of M_S
         divider = rdiv * high;
@@ -84,8 +91,8 @@ module tagref(VDD, VSS, VREF, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0);
             element = mult * vgs;
         end
 
-        // Add the PTAT part up to the tap, (R_S + tap·unit)/R_C·U_T·ln 8, and drive VREF through rout
-        vint = element + (summing + ladder) / core * ptat + line * (V(VDD, VSS) - vdd_ref);
+        // Add the PTAT part, (R_S/R_C)·U_T·ln 8 with the ladder in R_S, and drive VREF through rout
+        vint = element + (summing + ladder + switches) / core * ptat + line * (V(VDD, VSS) - vdd_ref);
         I(VREF, VSS) <+ (V(VREF, VSS) - vint) / rout;
 
         // Pull each pin down weakly, so that an open pin reads low

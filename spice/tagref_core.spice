@@ -1,6 +1,6 @@
 * tagref core
 
-.subckt tagref_core VDD VSS IBIAS PG NG vcn vcp TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 TAP17 TAP18 TAP19 TAP20 TAP21 TAP22 TAP23 TAP24 TAP25 TAP26 TAP27 TAP28 TAP29 TAP30 TAP31
+.subckt tagref_core VDD VSS VREF IBIAS PG NG vcn vcp T0 T1 T2 T3 T4 T5
 
 * PMOS mirror
 XMP2 p2 PG VDD VDD sg13_hv_pmos w=3u l=15u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ diode side, 3/15 keeps the four copies within 0.5 %
@@ -11,7 +11,7 @@ XMPB pb PG VDD VDD sg13_hv_pmos w=3u l=15u as=1.02p ad=1.02p ps=6.68u pd=6.68u $
 * PMOS cascodes
 XMPC2 PG vcp p2 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4/2, about 0.2 V less VSG than the mirror, so it saturates at 1.6 V
 XMPC1 NG vcp p1 VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMPC2
-XMPCS TAP31 vcp ps VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMPC2, holds the top of the string off the mirror device
+XMPCS VREF vcp ps VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMPC2, holds VREF off the mirror device
 XMPCB IBIAS vcp pb VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMPC2, IBIAS compliance to VDD - 0.5 V
 
 * Core pair
@@ -72,7 +72,7 @@ XMLQ q NG VSS VSS sg13_lv_nmos w=1.25u l=16u as=0.43p ad=0.43p ps=3.18u pd=3.18u
 * Summing resistor
 * R_S carries about 25 % rhigh by value against 5 % in R_C, so R_S/R_C falls with temperature
 * and cancels the first-order TC of VREF.
-XRSH1 TAP0 sh1 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
+XRSH1 VREF sh1 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
 XRSH2 sh1 sh2 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
 XRSH3 sh2 sh3 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
 XRSH4 sh3 sh4 VSS rhigh w=0.5u l=67.6u $ rhigh unit strip, 219 k
@@ -138,80 +138,53 @@ XRS58 sp57 sp58 VSS rppd w=0.5u l=75u $ unit strip
 XRS59 sp58 sp59 VSS rppd w=0.5u l=75u $ unit strip
 XRS60 sp59 sp60 VSS rppd w=0.5u l=75u $ unit strip
 XRS61 sp60 sp61 VSS rppd w=0.5u l=75u $ unit strip
-XRSp sp61 elem VSS rppd w=0.5u l=75.3u $ part strip, sets VREF to 0.600 V at the centre tap
+XRSp sp61 T5 VSS rppd w=0.5u l=72.9u $ part strip, sets VREF to 0.600 V at the centre code
 
 * Trim ladder
-* 31 equal units above the fixed part, each an rppd strip with an rhigh head in the core's own
-* mix, so a step is one unit's ratio to R_C times U_T ln 8. They always carry the summing
-* current, and tagref_trim picks VREF off one of the 32 taps.
-XRU1h TAP0 u1 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU1 u1 TAP1 VSS rppd w=0.5u l=75u $ unit strip
-XRU2h TAP1 u2 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU2 u2 TAP2 VSS rppd w=0.5u l=75u $ unit strip
-XRU3h TAP2 u3 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU3 u3 TAP3 VSS rppd w=0.5u l=75u $ unit strip
-XRU4h TAP3 u4 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU4 u4 TAP4 VSS rppd w=0.5u l=75u $ unit strip
-XRU5h TAP4 u5 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU5 u5 TAP5 VSS rppd w=0.5u l=75u $ unit strip
-XRU6h TAP5 u6 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU6 u6 TAP6 VSS rppd w=0.5u l=75u $ unit strip
-XRU7h TAP6 u7 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU7 u7 TAP7 VSS rppd w=0.5u l=75u $ unit strip
-XRU8h TAP7 u8 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU8 u8 TAP8 VSS rppd w=0.5u l=75u $ unit strip
-XRU9h TAP8 u9 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU9 u9 TAP9 VSS rppd w=0.5u l=75u $ unit strip
-XRU10h TAP9 u10 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU10 u10 TAP10 VSS rppd w=0.5u l=75u $ unit strip
-XRU11h TAP10 u11 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU11 u11 TAP11 VSS rppd w=0.5u l=75u $ unit strip
-XRU12h TAP11 u12 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU12 u12 TAP12 VSS rppd w=0.5u l=75u $ unit strip
-XRU13h TAP12 u13 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU13 u13 TAP13 VSS rppd w=0.5u l=75u $ unit strip
-XRU14h TAP13 u14 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU14 u14 TAP14 VSS rppd w=0.5u l=75u $ unit strip
-XRU15h TAP14 u15 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU15 u15 TAP15 VSS rppd w=0.5u l=75u $ unit strip
-XRU16h TAP15 u16 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU16 u16 TAP16 VSS rppd w=0.5u l=75u $ unit strip
-XRU17h TAP16 u17 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU17 u17 TAP17 VSS rppd w=0.5u l=75u $ unit strip
-XRU18h TAP17 u18 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU18 u18 TAP18 VSS rppd w=0.5u l=75u $ unit strip
-XRU19h TAP18 u19 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU19 u19 TAP19 VSS rppd w=0.5u l=75u $ unit strip
-XRU20h TAP19 u20 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU20 u20 TAP20 VSS rppd w=0.5u l=75u $ unit strip
-XRU21h TAP20 u21 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU21 u21 TAP21 VSS rppd w=0.5u l=75u $ unit strip
-XRU22h TAP21 u22 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU22 u22 TAP22 VSS rppd w=0.5u l=75u $ unit strip
-XRU23h TAP22 u23 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU23 u23 TAP23 VSS rppd w=0.5u l=75u $ unit strip
-XRU24h TAP23 u24 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU24 u24 TAP24 VSS rppd w=0.5u l=75u $ unit strip
-XRU25h TAP24 u25 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU25 u25 TAP25 VSS rppd w=0.5u l=75u $ unit strip
-XRU26h TAP25 u26 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU26 u26 TAP26 VSS rppd w=0.5u l=75u $ unit strip
-XRU27h TAP26 u27 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU27 u27 TAP27 VSS rppd w=0.5u l=75u $ unit strip
-XRU28h TAP27 u28 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU28 u28 TAP28 VSS rppd w=0.5u l=75u $ unit strip
-XRU29h TAP28 u29 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU29 u29 TAP29 VSS rppd w=0.5u l=75u $ unit strip
-XRU30h TAP29 u30 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU30 u30 TAP30 VSS rppd w=0.5u l=75u $ unit strip
-XRU31h TAP30 u31 VSS rhigh w=0.5u l=0.52u $ head, 5 % of the unit by value
-XRU31 u31 TAP31 VSS rppd w=0.5u l=75u $ unit strip
+* Each segment is unit strips with an rhigh head in the core's own mix, so the 3.9 mV step is a
+* resistor ratio times U_T ln 8.
+XRL16h T5 l16_0 VSS rhigh w=0.5u l=9.85u $ head of the 16-unit segment, 5 % by value
+XRL16_1 l16_0 l16_1 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_2 l16_1 l16_2 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_3 l16_2 l16_3 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_4 l16_3 l16_4 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_5 l16_4 l16_5 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_6 l16_5 l16_6 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_7 l16_6 l16_7 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_8 l16_7 l16_8 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_9 l16_8 l16_9 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_10 l16_9 l16_10 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_11 l16_10 l16_11 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_12 l16_11 l16_12 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_13 l16_12 l16_13 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_14 l16_13 l16_14 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_15 l16_14 l16_15 VSS rppd w=0.5u l=75u $ unit strip
+XRL16_16 l16_15 T4 VSS rppd w=0.5u l=75u $ unit strip
+XRL8h T4 l8_0 VSS rhigh w=0.5u l=4.87u $ head of the 8-unit segment, 5 % by value
+XRL8_1 l8_0 l8_1 VSS rppd w=0.5u l=75u $ unit strip
+XRL8_2 l8_1 l8_2 VSS rppd w=0.5u l=75u $ unit strip
+XRL8_3 l8_2 l8_3 VSS rppd w=0.5u l=75u $ unit strip
+XRL8_4 l8_3 l8_4 VSS rppd w=0.5u l=75u $ unit strip
+XRL8_5 l8_4 l8_5 VSS rppd w=0.5u l=75u $ unit strip
+XRL8_6 l8_5 l8_6 VSS rppd w=0.5u l=75u $ unit strip
+XRL8_7 l8_6 l8_7 VSS rppd w=0.5u l=75u $ unit strip
+XRL8_8 l8_7 T3 VSS rppd w=0.5u l=75u $ unit strip
+XRL4h T3 l4_0 VSS rhigh w=0.5u l=2.39u $ head of the 4-unit segment, 5 % by value
+XRL4_1 l4_0 l4_1 VSS rppd w=0.5u l=75u $ unit strip
+XRL4_2 l4_1 l4_2 VSS rppd w=0.5u l=75u $ unit strip
+XRL4_3 l4_2 l4_3 VSS rppd w=0.5u l=75u $ unit strip
+XRL4_4 l4_3 T2 VSS rppd w=0.5u l=75u $ unit strip
+XRL2h T2 l2_0 VSS rhigh w=0.5u l=1.14u $ head of the 2-unit segment, 5 % by value
+XRL2_1 l2_0 l2_1 VSS rppd w=0.5u l=75u $ unit strip
+XRL2_2 l2_1 T1 VSS rppd w=0.5u l=75u $ unit strip
+XRL1h T1 l1_0 VSS rhigh w=0.5u l=0.52u $ head of the 1-unit segment, 5 % by value
+XRL1_1 l1_0 T0 VSS rppd w=0.5u l=75u $ unit strip
 
 * Summing element
 * A VGS multiplier: the element holds (1 + R_A/R_B)·VGS(M_S) = 1.775·VGS. R_A and R_B are cut
 * from one rhigh strip, so their ratio has no corner or drift of its own.
-XMS elem g VSS VSS sg13_lv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 12/20, long L for a narrow threshold spread, VGS about 0.12 V
-XRA1 elem a1 VSS rhigh w=0.5u l=67.6u $ R_A strip, 31 of them
+XMS T0 g VSS VSS sg13_lv_nmos w=12u l=20u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 12/20, long L for a narrow threshold spread, VGS about 0.12 V
+XRA1 T0 a1 VSS rhigh w=0.5u l=67.6u $ R_A strip, 31 of them
 XRA2 a1 a2 VSS rhigh w=0.5u l=67.6u $ R_A strip, 31 of them
 XRA3 a2 a3 VSS rhigh w=0.5u l=67.6u $ R_A strip, 31 of them
 XRA4 a3 a4 VSS rhigh w=0.5u l=67.6u $ R_A strip, 31 of them
@@ -282,6 +255,6 @@ XRB37 b36 b37 VSS rhigh w=0.5u l=67.6u $ R_B strip, 40 of them, 8.8 M draws abou
 XRB38 b37 b38 VSS rhigh w=0.5u l=67.6u $ R_B strip, 40 of them, 8.8 M draws about 14 nA
 XRB39 b38 b39 VSS rhigh w=0.5u l=67.6u $ R_B strip, 40 of them, 8.8 M draws about 14 nA
 XRB40 b39 VSS VSS rhigh w=0.5u l=67.6u $ R_B strip, 40 of them, 8.8 M draws about 14 nA
-XCM elem g cap_cmim w=20u l=20u $ 0.6 pF, clamps the drain while the gate charges through R_A in a start-up kick
+XCM T0 g cap_cmim w=20u l=20u $ 0.6 pF, clamps the drain while the gate charges through R_A in a start-up kick
 
 .ends tagref_core

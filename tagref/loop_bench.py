@@ -11,7 +11,6 @@ from tagref.session import BenchError, report, run_ngspice, signoff_environment
 
 CORE = "tagref_core"
 GATE_LINE = "NG"
-TAPS = " ".join(f"tap{index}" for index in range(32))
 PROBE_NODE = "NG_LOOP"
 
 
@@ -70,8 +69,8 @@ Rsup sup vdd 10
 
 * Leaves as in the top level, with the probe between the gate line and its gates
 Xstartup vdd 0 pg ng vcn vcp tagref_startup
-Xcore vdd 0 ibias pg ng vcn vcp {taps} ngx tagref_core_probed
-Xtrim vdd 0 pg trim4 trim3 trim2 trim1 trim0 {taps} vref tagref_trim
+Xcore vdd 0 vref ibias pg ng vcn vcp t0 t1 t2 t3 t4 t5 ngx tagref_core_probed
+Xtrim vdd 0 pg trim4 trim3 trim2 trim1 trim0 t0 t1 t2 t3 t4 t5 tagref_trim
 Xfilter vref 0 tagref_filter
 Vloop ngx ng dc 0 ac 0
 Iloop 0 ngx dc 0 ac 0
@@ -110,7 +109,7 @@ def main():
         report("loop", "probing the core's NMOS gate line")
         probed, moved = probe_core(netlist.read_text())
         report("loop", f"{moved} gates moved to the probe")
-        deck = DECK.format(header=header, netlist=netlist, probed=probed, taps=TAPS, first="loop_voltage.txt", second="loop_current.txt")
+        deck = DECK.format(header=header, netlist=netlist, probed=probed, first="loop_voltage.txt", second="loop_current.txt")
 
         # Run both probe tests in one session
         text = run_ngspice(folder, "loop", deck, "loop")

@@ -19,8 +19,8 @@ from tagref.model_fit import (
     interpolate_log,
     largest_error_mv,
     reference,
+    segments_in,
     share,
-    tap_of,
     thermal_voltage,
 )
 from tagref.pieces import PieceError, find_mos, is_dummy, read_cell, resistor_path, series_piece
@@ -32,18 +32,17 @@ TOP_LEVEL = ROOT / "spice" / "tagref.spice"
 MODEL_SOURCE = ROOT / "model" / "tagref.va"
 CORE = "tagref_core"
 TRIM = "tagref_trim"
-TAPS = tuple(f"TAP{index}" for index in range(32))
-UNITS = len(TAPS) - 1
-CENTRE_TAP = "TAP16"
+LADDER_NODES = ("T5", "T4", "T3", "T2", "T1", "T0")
+LADDER_UNITS = (16, 8, 4, 2, 1)
 
 # Piece sweeps
 PIECE_TEMPERATURES = (0, 70, 5)
 PIECE_SUPPLIES = (1.6, 3.0, 0.35)
 ELEMENT_CURRENTS = (40e-9, 180e-9, 5e-9)
 STRIP_CURRENT = 100e-9
-SUM_LEVEL = 0.66
-TREE_LEVEL = 0.6
-TREE_PROBE = 1e-4
+SUM_LEVEL = 0.6
+SWITCH_LEVEL = 0.22
+SWITCH_PROBE = 1e-4
 
 FALLBACK = "optran 1 1 1 0.1u 1m 0"
 
@@ -62,31 +61,24 @@ class Core:
 
     def __init__(self, netlist_text):
         self.ports, self.devices = read_cell(netlist_text, CORE)
-        missing = [port for port in ("VDD", "VSS", "IBIAS", "PG", "NG", *TAPS) if port not in self.ports]
+        missing = [port for port in ("VDD", "VSS", "VREF", "IBIAS", "PG", "NG", *LADDER_NODES) if port not in self.ports]
         if missing:
             raise PieceError(f"{CORE} has no port {', '.join(missing)}")
-        stops = ("VSS", *TAPS)
+        stops = ("VREF", "VSS", *LADDER_NODES)
 
-        # Find M_S at the foot of the fixed summing resistor, and that resistor
-        element = []
-        for device in self.devices:
-            if device.mos() != ("lv", "n") or is_dummy(device) or "VSS" not in (device.nodes[0], device.nodes[2]):
-                continue
-            drain = device.nodes[2] if device.nodes[0] == "VSS" else device.nodes[0]
-            try:
-                summing = resistor_path(self.devices, TAPS[0], drain, stops)
-            except PieceError:
-                continue
-            element.append((device, drain, summing))
+        # Find the summing resistor and the ladder segments between the ladder taps
+        self.summing = resistor_path(self.devices, "VREF", "T5", stops)
+        self.segments = [resistor_path(self.devices, top, bottom, stops) for top, bottom in zip(LADDER_NODES, LADDER_NODES[1:])]
+
+        # Find M_S on T0 and its divider
+        element = [device for device in self.devices if device.mos() == ("lv", "n") and not is_dummy(device)
+                   and {device.nodes[0], device.nodes[2]} == {"T0", "VSS"}]
         if len(element) != 1:
-            raise PieceError(f"expected one lv NMOS to VSS at the foot of the strips below {TAPS[0]}, found {len(element)}")
-        self.element, self.node, self.summing = element[0]
-
-        # Find the ladder's units between neighbouring taps, and the divider of M_S
-        self.units = [resistor_path(self.devices, lower, upper, stops) for lower, upper in zip(TAPS, TAPS[1:])]
+            raise PieceError(f"expected one lv NMOS between T0 and VSS, found {len(element)}")
+        self.element = element[0]
         self.gate = self.element.nodes[1]
-        self.upper = resistor_path(self.devices, self.node, self.gate, (*stops, self.node, self.gate))
-        self.lower = resistor_path(self.devices, self.gate, "VSS", (*stops, self.node, self.gate))
+        self.upper = resistor_path(self.devices, "T0", self.gate, (*stops, self.gate))
+        self.lower = resistor_path(self.devices, self.gate, "VSS", (*stops, self.gate))
 
         # Find M2's units and R_C under their sources
         pair = find_mos(self.devices, ("lv", "n"), "NG", excluded=("VSS",))
@@ -100,72 +92,60 @@ class Core:
         self.core_resistor = resistor_path(self.devices, self.degeneration, "VSS", (*stops, self.degeneration))
 
     def bias_lines(self):
-        # Keep the core with its summing resistor, ladder and element removed, and the top tap as the summing copy's output
+        # Keep the core with its summing resistor, ladder and element removed
         removed = {device.name for device in self.summing + self.upper + self.lower + [self.element]}
-        removed |= {device.name for unit in self.units for device in unit}
-        inner = {*TAPS[:-1], self.node, self.gate}
+        removed |= {device.name for segment in self.segments for device in segment}
         kept = []
         for device in self.devices:
             if device.name in removed or is_dummy(device):
                 continue
-            if device.model.startswith("cap_") and set(device.nodes[:2]) <= {self.node, self.gate}:
+            if device.model.startswith("cap_") and set(device.nodes[:2]) <= {"T0", self.gate}:
                 continue
-            touched = set(device.nodes) & inner
+            touched = set(device.nodes) & {*LADDER_NODES, self.gate}
             if touched:
                 raise PieceError(f"{device.name} ({device.model}) also touches {', '.join(sorted(touched))}")
             kept.append(device.line())
-        ports = [port for port in self.ports if port not in TAPS[:-1]]
+        ports = [port for port in self.ports if port not in LADDER_NODES]
         return [f".subckt {CORE}_bias {' '.join(ports)}", *kept, f".ends {CORE}_bias"], ports
 
     def element_lines(self):
         # Bring M_S's drain out on its own port, so that a probe measures its current
-        drain = [node if node != self.node else "TM" for node in self.element.nodes]
-        lines = [f".subckt {CORE}_element {self.node} TM {self.gate} VSS", self.element.line(drain)]
+        drain = [node if node != "T0" else "TM" for node in self.element.nodes]
+        lines = [f".subckt {CORE}_element T0 TM G VSS", self.element.line(drain)]
         lines += [device.line() for device in self.upper + self.lower]
         return lines + [f".ends {CORE}_element"]
 
     def chains(self):
         named = {"summing": self.summing, "core": self.core_resistor, "upper": self.upper, "lower": self.lower}
-        named |= {f"unit{index}": unit for index, unit in enumerate(self.units, start=1)}
+        named |= {f"segment{units}": segment for units, segment in zip(LADDER_UNITS, self.segments)}
         return named
 
 
-def tree_path(netlist_text, tap=CENTRE_TAP):
-    # Search the hv NMOS channels from one tap to VREF, never through another tap or a rail
-    ports, devices = read_cell(netlist_text, TRIM)
-    missing = [port for port in (*TAPS, "VREF") if port not in ports]
+def switch_devices(netlist_text):
+    # The ladder switches join neighbouring taps
+    _, devices = read_cell(netlist_text, TRIM)
+    switches = {}
+    for device in devices:
+        if device.mos() != ("hv", "n") or is_dummy(device):
+            continue
+        channel = {device.nodes[0], device.nodes[2]}
+        for units, top, bottom in zip(LADDER_UNITS, LADDER_NODES, LADDER_NODES[1:]):
+            if channel == {top, bottom}:
+                if units in switches:
+                    raise PieceError(f"two switches across the {units}-unit segment")
+                switches[units] = device
+    missing = [units for units in LADDER_UNITS if units not in switches]
     if missing:
-        raise PieceError(f"{TRIM} has no port {', '.join(missing)}")
-    switches = [device for device in devices if device.mos() == ("hv", "n") and not is_dummy(device)]
-    closed = {*TAPS, "VSS", "VDD"} - {tap}
-    reached = {tap: None}
-    frontier = [tap]
-    while frontier and "VREF" not in reached:
-        net = frontier.pop(0)
-        for device in switches:
-            if net not in (device.nodes[0], device.nodes[2]):
-                continue
-            other = device.nodes[2] if device.nodes[0] == net else device.nodes[0]
-            if other not in reached and (other == "VREF" or other not in closed):
-                reached[other] = (device, net)
-                frontier.append(other)
-    if "VREF" not in reached:
-        raise PieceError(f"no switch path from {tap} to VREF")
-
-    # Walk back from VREF
-    path, net = [], "VREF"
-    while reached[net] is not None:
-        device, net = reached[net]
-        path.append(device)
-    return path[::-1]
+        raise PieceError(f"no switch across the segments of {missing} units")
+    return switches
 
 
-def piece_deck(header, netlist, core, tree):
+def piece_deck(header, netlist, core, switches):
     bias, bias_ports = core.bias_lines()
     lines = ["* tagref model pieces", f'.include "{header}"', f'.include "{netlist}"', "", *bias, "", *core.element_lines(), ""]
 
-    # Run the core with its start-up, the summing copy into a held string top and IBIAS into a diode
-    nets = {"VDD": "vdd", "VSS": "0", TAPS[-1]: "vsum", "IBIAS": "ibias", "PG": "pg", "NG": "ng", "vcn": "vcn", "vcp": "vcp"}
+    # Run the core with its start-up, the summing copy into a held VREF and IBIAS into a diode
+    nets = {"VDD": "vdd", "VSS": "0", "VREF": "vsum", "IBIAS": "ibias", "PG": "pg", "NG": "ng", "vcn": "vcn", "vcp": "vcp"}
     lines += [
         "Vvdd vdd 0 2.3",
         "Xstart vdd 0 pg ng vcn vcp tagref_startup",
@@ -191,10 +171,11 @@ def piece_deck(header, netlist, core, tree):
                 strips.append(node)
     lines.append("")
 
-    # Hold the switches of one tree path on, their gates at VDD, with a small drop across them
-    lines += [f"Vtreein tree0 0 {TREE_LEVEL + TREE_PROBE:.6g}", f"Vtree tree{len(tree)} 0 {TREE_LEVEL}"]
-    for index, device in enumerate(tree):
-        lines.append(device.line((f"tree{index}", "vdd", f"tree{index + 1}", "0"), name=f"Xtree{index}"))
+    # Hold each switch on, its gate at VDD, with a small drop across it
+    lines.append(f"Vswsrc swsrc 0 {SWITCH_LEVEL}")
+    for units, device in switches.items():
+        drain = f"sw{units}"
+        lines += [f"V{drain} {drain} 0 {SWITCH_LEVEL + SWITCH_PROBE:.6g}", device.line((drain, "vdd", "swsrc", "0"), name=f"Xsw{units}")]
 
     # Sweep the supply inside temperature, then the element's current inside temperature
     low, high, step = PIECE_SUPPLIES
@@ -208,7 +189,7 @@ def piece_deck(header, netlist, core, tree):
         f"dc vvdd {low} {high} {step} temp {first} {last} {every}",
         "let core_min_na = vecmin(i(vsum))*1e9",
         "print core_min_na",
-        "wrdata bias.txt i(vsum) v(pg) i(vibias) i(vtree)",
+        f"wrdata bias.txt i(vsum) v(pg) i(vibias) {' '.join(f'i(vsw{units})' for units in switches)}",
         f"wrdata strips.txt {' '.join(f'v({node})' for node in strips)}",
         f"dc iel {ELEMENT_CURRENTS[0]:.6g} {ELEMENT_CURRENTS[1]:.6g} {ELEMENT_CURRENTS[2]:.6g} temp {first} {last} {every}",
         "wrdata element.txt v(el) v(elg) i(vms)",
@@ -244,24 +225,24 @@ def read_table(path, rows, columns):
     return table
 
 
-def piece_results(folder, strips):
+def piece_results(folder, strips, switch_units):
     temps = sweep_values(*PIECE_TEMPERATURES)
     supplies = sweep_values(*PIECE_SUPPLIES)
     currents = sweep_values(*ELEMENT_CURRENTS)
     points = len(temps) * len(supplies)
 
     # Split the supply sweep by temperature, supply inside
-    bias = read_table(folder / "bias.txt", points, 5)
+    bias = read_table(folder / "bias.txt", points, 4 + len(switch_units))
     if not np.allclose(bias[:, 0], np.tile(supplies, len(temps)), atol=1e-6):
         raise MeasureError("bias.txt is not a supply sweep inside temperature")
     shape = (len(temps), len(supplies))
-    if np.any(bias[:, 4] <= 0):
-        raise MeasureError("the tree piece carries no current or carries it backwards")
+    if np.any(bias[:, 4:] >= 0):
+        raise MeasureError("a switch piece carries no current or carries it backwards")
     results = {
         "temps": temps,
         "supplies": supplies,
         "summing_current": bias[:, 1].reshape(shape),
-        "tree_resistance": (TREE_PROBE / bias[:, 4]).reshape(shape),
+        "switch_resistance": {units: (SWITCH_PROBE / -bias[:, 4 + index]).reshape(shape) for index, units in enumerate(switch_units)},
     }
 
     # Take each strip piece once a temperature, since the supply does not reach it
@@ -290,8 +271,11 @@ def blocks_vref(results, temp_index, supply_index, code):
     current = results["summing_current"][temp_index, supply_index]
     element = interpolate_log(current, results["currents"], results["element"][temp_index])
     total = resistance(results, "summing")[temp_index]
-    for index in range(1, tap_of(code) + 1):
-        total = total + resistance(results, f"unit{index}")[temp_index]
+    for units, inside in zip(LADDER_UNITS, segments_in(code)):
+        if inside:
+            total += resistance(results, f"segment{units}")[temp_index]
+        else:
+            total += results["switch_resistance"][units][temp_index, supply_index]
     return element + current * total
 
 
@@ -316,10 +300,15 @@ def fit_parameters(results, vdd_ref):
         params[f"{name}_rhigh"] = share(high, whole, chain)
     params["rdiv"] = fit_drift(temps, resistance(results, "upper") + resistance(results, "lower"), "divider")[0]
 
-    # Take the ladder unit as the mean of the units, and the tree path's resistance
-    ladder = sum(resistance(results, f"unit{index}") for index in range(1, UNITS + 1))
-    params["unit"] = fit_drift(temps, ladder, "ladder")[0] / UNITS
-    params["rtree"] = fit_drift(temps, results["tree_resistance"][:, reference_supply], "tree")[0]
+    # Size the ladder unit and each segment in units
+    segments = {units: fit_drift(temps, resistance(results, f"segment{units}"), f"segment{units}")[0] for units in LADDER_UNITS}
+    params["unit"] = sum(segments.values()) / sum(LADDER_UNITS)
+    for units in LADDER_UNITS:
+        params[f"n{units}"] = segments[units] / params["unit"]
+
+    # Scale the switch on-resistance per unit of its segment, at 27 C and the reference supply
+    on = {units: fit_drift(temps, results["switch_resistance"][units][:, reference_supply], f"switch{units}")[0] for units in LADDER_UNITS}
+    params["rsw"] = sum(on[units] * params[f"n{units}"] for units in LADDER_UNITS) / sum(params[f"n{units}"] ** 2 for units in LADDER_UNITS)
 
     # Weigh the core's I·R_C against U_T·ln 8
     current = results["summing_current"][:, reference_supply]
@@ -346,7 +335,9 @@ def fit_parameters(results, vdd_ref):
     nominal = float(np.interp(27.0, temps, current))
     step = 1e-3 * nominal
     element_r = (element_voltage(params, 27.0, nominal + step) - element_voltage(params, 27.0, nominal - step)) / (2 * step)
-    params["rout"] = params["rs"] + tap_of(0) * params["unit"] + params["rtree"] + element_r
+    ladder = params["unit"] * params["n16"]
+    switches = params["rsw"] * sum(params[f"n{units}"] for units in LADDER_UNITS[1:])
+    params["rout"] = params["rs"] + ladder + switches + element_r
     return params
 
 
@@ -372,7 +363,7 @@ PARAMETERS = (
     "vgs0", "vgs_tc1", "vgs_tc2", "slope", "mult", "rdiv",
     "kcore", "kcore_tc1", "kcore_tc2",
     "rs", "rs_rhigh", "rc", "rc_rhigh", "rhigh_tc1", "rhigh_tc2", "rppd_tc1", "rppd_tc2",
-    "unit",
+    "unit", "n16", "n8", "n4", "n2", "n1", "rsw",
     "line", "vdd_ref", "rout",
 )
 
@@ -448,16 +439,16 @@ def fit_from_pieces(header, netlist, folder, bench="model"):
     # Cut the pieces out of the netlist and simulate them in one session
     text = Path(netlist).read_text()
     core = Core(text)
-    tree = tree_path(text)
-    deck, strips = piece_deck(header, netlist, core, tree)
-    session_report(bench, f"simulating the pieces: core bias, element, {len(strips)} strip groups and a tree path of {len(tree)} switches")
+    switches = switch_devices(text)
+    deck, strips = piece_deck(header, netlist, core, switches)
+    session_report(bench, f"simulating the pieces: core bias, element, {len(strips)} strip groups and {len(switches)} switches")
     for name in ("bias.txt", "strips.txt", "element.txt"):
         (folder / name).unlink(missing_ok=True)
     piece_text = run_ngspice(folder, "pieces", deck, bench)
     piece_core = parse_figures(piece_text, "core_min_na")["core_min_na"]
     if piece_core < RUNNING_NA:
         raise BenchError(f"the core bias piece carries {piece_core:.3g} nA, so it is not running")
-    results = piece_results(folder, strips)
+    results = piece_results(folder, strips, list(switches))
 
     # Fit the model and compare it with the pieces added up
     params = fit_parameters(results, vdd_ref=2.3)
@@ -530,7 +521,6 @@ def main():
     print(f"core_min_na = {core_min:.4f}")
     for name in PARAMETERS:
         print(f"{name} = {params[name]:.6g}")
-    print(f"rtree = {params['rtree']:.6g}")
     return 0
 
 

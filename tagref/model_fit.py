@@ -142,9 +142,11 @@ def mix(temp_c, part, params):
     return part * drift_factor(temp_c, params["rhigh_tc1"], params["rhigh_tc2"]) + (1 - part) * drift_factor(temp_c, params["rppd_tc1"], params["rppd_tc2"])
 
 
-def tap_of(code):
-    # The tap index is the two's complement pattern with TRIM4 inverted, code + 16
-    return (int(code) & 31) ^ 16
+def segments_in(code):
+    # Two's complement: the 16-unit segment is in while TRIM4 is low, the others while their pins are high
+    pattern = int(code) & 31
+    bits = [(pattern >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+    return [1 - bits[0], *bits[1:]]
 
 
 def reference(params, temp_c, vdd, code):
@@ -152,9 +154,12 @@ def reference(params, temp_c, vdd, code):
     temp_c = np.asarray(temp_c, dtype=float)
     core = params["rc"] * mix(temp_c, params["rc_rhigh"], params)
     current = params["kcore"] * drift_factor(temp_c, params["kcore_tc1"], params["kcore_tc2"]) * thermal_voltage(temp_c) * LN8 / core
-    ladder = params["unit"] * mix(temp_c, params["rc_rhigh"], params) * tap_of(code)
+    counts = [params[name] for name in ("n16", "n8", "n4", "n2", "n1")]
+    inside = segments_in(code)
+    ladder = params["unit"] * mix(temp_c, params["rc_rhigh"], params) * sum(count * flag for count, flag in zip(counts, inside))
+    switches = params["rsw"] * sum(count * (1 - flag) for count, flag in zip(counts, inside))
     summing = params["rs"] * mix(temp_c, params["rs_rhigh"], params)
-    return element_voltage(params, temp_c, current) + current * (summing + ladder) + params["line"] * (vdd - params["vdd_ref"])
+    return element_voltage(params, temp_c, current) + current * (summing + ladder + switches) + params["line"] * (vdd - params["vdd_ref"])
 
 
 def largest_error_mv(model, macro):

@@ -23,7 +23,7 @@ def test_probe_moves_only_the_copied_gates():
     assert "XM2a PG NG_LOOP nr VSS" in probed
     assert "XM2b PG NG_LOOP nr VSS" in probed
     assert "XM1 NG NG VSS VSS" in probed
-    assert probed.splitlines()[0].endswith("TAP31 NG_LOOP")
+    assert probed.splitlines()[0].endswith("T5 NG_LOOP")
 
 
 def test_probe_keeps_a_diode_written_source_first():
@@ -50,7 +50,7 @@ def test_lv_devices_named_from_the_top():
     devices = dict(lv_devices(subcircuits, "tagref", "xdut.", {"VDD": "vdd", "VSS": "0", "VREF": "vref", "IBIAS": "ibias"}))
     assert sorted(devices) == ["xdut.xcore.xm1", "xdut.xcore.xm2a", "xdut.xcore.xm2b", "xdut.xcore.xms"]
     assert devices["xdut.xcore.xm2a"] == ["xdut.pg", "xdut.ng", "xdut.xcore.nr", "0"]
-    assert devices["xdut.xcore.xms"] == ["xdut.xcore.elem", "xdut.xcore.elem", "0", "0"]
+    assert devices["xdut.xcore.xms"] == ["xdut.t0", "xdut.t0", "0", "0"]
 
 
 def test_stress_expressions_cover_every_pair():
@@ -79,7 +79,7 @@ def test_kick_lands_on_the_gate_lines():
 
 
 def test_kick_without_gate_line_fails():
-    text = small_netlist().replace("Xstartup VDD VSS PG NG", "Xstartup VDD VSS PG NX").replace("PG NG VCN VCP TAP0", "PG NX VCN VCP TAP0")
+    text = small_netlist().replace("Xstartup VDD VSS PG NG", "Xstartup VDD VSS PG NX").replace("PG NG VCN VCP T0", "PG NX VCN VCP T0")
     with pytest.raises(NetlistError, match="NG"):
         gate_lines(read_subcircuits(text), "tagref", "xdut.")
 

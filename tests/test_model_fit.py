@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from tagref.measure import MeasureError
-from tagref.model_bench import UNITS, blocks_error_mv, blocks_vref, fit_parameters
+from tagref.model_bench import LADDER_UNITS, blocks_error_mv, blocks_vref, fit_parameters
 from tagref.model_fit import (
     LN8,
     FitError,
@@ -18,7 +18,7 @@ from tagref.model_fit import (
     fit_slope,
     largest_error_mv,
     reference,
-    tap_of,
+    segments_in,
     thermal_voltage,
 )
 
@@ -31,7 +31,7 @@ KNOWN = {
     "kcore": 1.21, "kcore_tc1": 0.16e-3, "kcore_tc2": 1.4e-6,
     "rs": 3.27e6, "rs_rhigh": 0.276, "rc": 667e3, "rc_rhigh": 0.053,
     "rhigh_tc1": -2.3e-3, "rhigh_tc2": 2.1e-6, "rppd_tc1": 0.17e-3, "rppd_tc2": 0.4e-6,
-    "unit": 40.2e3, "rtree": 0.1e6,
+    "unit": 40.2e3, "n16": 16.0, "n8": 8.0, "n4": 4.0, "n2": 2.0, "n1": 1.0, "rsw": 29.0,
     "line": 0.0, "vdd_ref": 2.3,
 }
 
@@ -48,9 +48,10 @@ def synthetic_results(params=KNOWN):
         strips[f"{chain}_rppd"] = value * (1 - part) * kind_drift("rppd", params)
     strips["upper_rhigh"] = params["rdiv"] * 0.4366 * kind_drift("rhigh", params)
     strips["lower_rhigh"] = params["rdiv"] * 0.5634 * kind_drift("rhigh", params)
-    for index in range(1, UNITS + 1):
-        strips[f"unit{index}_rhigh"] = params["unit"] * params["rc_rhigh"] * kind_drift("rhigh", params)
-        strips[f"unit{index}_rppd"] = params["unit"] * (1 - params["rc_rhigh"]) * kind_drift("rppd", params)
+    for units in LADDER_UNITS:
+        value = params["unit"] * params[f"n{units}"]
+        strips[f"segment{units}_rhigh"] = value * params["rc_rhigh"] * kind_drift("rhigh", params)
+        strips[f"segment{units}_rppd"] = value * (1 - params["rc_rhigh"]) * kind_drift("rppd", params)
 
     core = params["rc"] * (params["rc_rhigh"] * kind_drift("rhigh", params) + (1 - params["rc_rhigh"]) * kind_drift("rppd", params))
     current = params["kcore"] * kind_drift("kcore", params) * thermal_voltage(TEMPS) * LN8 / core
@@ -60,7 +61,7 @@ def synthetic_results(params=KNOWN):
         "temps": TEMPS,
         "supplies": SUPPLIES,
         "summing_current": np.repeat(current[:, None], len(SUPPLIES), axis=1),
-        "tree_resistance": np.full((len(TEMPS), len(SUPPLIES)), params["rtree"]),
+        "switch_resistance": {units: np.full((len(TEMPS), len(SUPPLIES)), params["rsw"] * params[f"n{units}"]) for units in LADDER_UNITS},
         "strips": strips,
         "currents": CURRENTS,
         "element": element,
@@ -153,16 +154,16 @@ def test_slope_at_one_supply_is_undecided():
 
 # Code and comparison
 
-@pytest.mark.parametrize("code, tap", [(0, 16), (-16, 0), (15, 31), (-1, 15), (5, 21), (-11, 5)])
-def test_tap_of(code, tap):
-    assert tap_of(code) == tap
+@pytest.mark.parametrize("code, inside", [(0, [1, 0, 0, 0, 0]), (-16, [0, 0, 0, 0, 0]), (15, [1, 1, 1, 1, 1]), (-1, [0, 1, 1, 1, 1]), (5, [1, 0, 1, 0, 1])])
+def test_segments_in(code, inside):
+    assert segments_in(code) == inside
 
 
 def test_one_code_adds_one_unit():
     params = dict(KNOWN)
     step = reference(params, 27.0, 2.3, 5) - reference(params, 27.0, 2.3, 4)
     current = 1.21 * thermal_voltage(27.0) * LN8 / 667e3
-    assert step == pytest.approx(current * 40.2e3, rel=1e-9)
+    assert step == pytest.approx(current * (40.2e3 - 29.0), rel=1e-9)
     assert step == pytest.approx(3.94e-3, rel=0.02)
 
 
@@ -199,7 +200,7 @@ def test_fit_recovers_known_pieces():
     device = current - element_voltage(KNOWN, 27.0, current) / 15.6e6
     element = 1.775 * 1.36 * thermal_voltage(27.0) / device
     element /= 1 + element / 15.6e6
-    assert params["rout"] == pytest.approx(3.27e6 + 16 * 40.2e3 + 0.1e6 + element, rel=1e-4)
+    assert params["rout"] == pytest.approx(3.27e6 + 16 * 40.2e3 + 15 * 29.0 + element, rel=1e-4)
 
 
 def test_fit_sees_swapped_strips():
@@ -216,19 +217,9 @@ def test_blocks_at_code_zero():
     current = results["summing_current"][5, 2]
     expected = element_voltage(KNOWN, 25.0, current) + current * (
         3.27e6 * (0.276 * drift_factor(25.0, -2.3e-3, 2.1e-6) + 0.724 * drift_factor(25.0, 0.17e-3, 0.4e-6))
-        + 16 * 40.2e3 * (0.053 * drift_factor(25.0, -2.3e-3, 2.1e-6) + 0.947 * drift_factor(25.0, 0.17e-3, 0.4e-6)))
+        + 16 * 40.2e3 * (0.053 * drift_factor(25.0, -2.3e-3, 2.1e-6) + 0.947 * drift_factor(25.0, 0.17e-3, 0.4e-6))
+        + 15 * 29.0)
     assert blocks_vref(results, 5, 2, 0) == pytest.approx(expected, abs=2e-6)
-
-
-def test_blocks_take_the_units_below_the_tap():
-    # A longer unit 17 moves the taps above it and leaves tap 16 alone
-    results = synthetic_results()
-    base = [blocks_vref(results, 5, 2, code) for code in (0, 1)]
-    results["strips"]["unit17_rppd"] = results["strips"]["unit17_rppd"] * 1.01
-    current = results["summing_current"][5, 2]
-    extra = 0.01 * 40.2e3 * 0.947 * drift_factor(25.0, 0.17e-3, 0.4e-6)
-    assert blocks_vref(results, 5, 2, 0) == pytest.approx(base[0], abs=1e-12)
-    assert blocks_vref(results, 5, 2, 1) - base[1] == pytest.approx(current * extra, rel=1e-9)
 
 
 def test_fit_without_reference_supply_fails():

@@ -5,9 +5,8 @@ power path of a passive HF RFID tag. From the limited rectifier rail (1.6 to 3.0
 gives the tag's regulators a 0.60 V reference and a 100 nA bias current, and it draws under
 0.9 µA. The core is a self-biased beta multiplier in weak inversion. Its summing and core
 resistors are each rhigh in series with rppd in different proportions, so that the drift of their
-ratio nulls the first-order TC of the output. The summing element is a VGS multiplier, and a
-tapped ladder of 31 equal units at the top of the summing resistor, read through a 5-bit tree of
-switches, trims the output over ±10 %.
+ratio nulls the first-order TC of the output. The summing element is a VGS multiplier, and a 5-bit
+ladder in the summing resistor trims the output over ±10 %.
 
 ```
  VDD ─────┬──────────────┬───────────────┬────────────────┐
@@ -43,8 +42,8 @@ trim span to 119.6 mV at tt and 117.2 mV at fast, below the 120 mV that the spec
 
 | Block | Contents |
 |---|---|
-| tagref_core | M1 and M2 (1:8, lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, two 25 nA cascode-bias branches, the VGS multiplier (M_S, R_A, R_B, a 0.6 pF clamp), R_S with the 31 ladder units above its fixed part and the 32 taps on the core's bottom edge, the IBIAS copy; drawn in KLayout (layout/tagref_core.py, 194.0 × 176.6 µm, 0.034 mm²) |
-| tagref_trim | a binary tree of 62 hv NMOS switches (W/L 1/0.45) from the 32 taps to VREF, level k steered by TRIM bit k; each bit's hv input stage drives both of its level's gate lines to VDD or VSS; a weak pull-down on each pin |
+| tagref_core | M1 and M2 (1:8, lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, two 25 nA cascode-bias branches, the VGS multiplier (M_S, R_A, R_B, a 0.6 pF clamp), R_S with the five ladder segments, the IBIAS copy; drawn in KLayout (layout/tagref_core.py, 0.031 mm²) |
+| tagref_trim | five hv NMOS ladder switches, each driven to VDD or VSS by its own hv input stage, and a weak pull-down on each pin |
 | tagref_startup | two rail-limited hv PMOS stacks into NG and into the NMOS cascode line VCN behind hv NMOS switches; a running detector (a cascoded copy of the PMOS mirror against a copy of M1) that opens them once the core carries a fifteenth of the injection; 1.1 to 3.0 nA once the core runs |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
@@ -70,8 +69,8 @@ PG with the lagging cascode line met the kick rows, but it stopped the trim benc
 transient and, with a capacitor on its node, the operating point of a supply sweep at fast, so it
 is not in the design (design notes, section Kick detector back, with its nodes held).
 restart_kick, stress, which ends with the kick, and overshoot_restart stand in signoff/pending;
-the last also misses on the dip at fast (36.9 mV on the binary ladder), which came from the core
-and the ladder switches. At slow with mismatch the macro's operating point still fails Newton, gmin and source
+the last also misses on the dip at fast (36.9 mV), which comes from the core and the ladder
+switches. At slow with mismatch the macro's operating point still fails Newton, gmin and source
 stepping, so every sign-off DC and AC deck lets ngspice's fallback transient run for 1 ms, and
 op_fallbacks stands in signoff/pending after three recorded attempts (design notes, section
 Operating point without a hint).
@@ -209,15 +208,14 @@ The model follows the principle of the design. The core current is I = k_core(T)
 and the summing element is the VGS multiplier, which holds m·VGS(M_S) while its divider R_A + R_B
 takes its share of I ahead of M_S. Then
 
-VREF = m·VGS(T, I_MS) + I·(R_S(T) + tap(code)·R_unit(T)) + line·(VDD − vdd_ref)
+VREF = m·VGS(T, I_MS) + I·(R_S(T) + R_ladder(T, code) + R_switches(code)) + line·(VDD − vdd_ref)
 
 with VGS = vgs0 + vgs_tc1·ΔT + vgs_tc2·ΔT² + n·U_T·ln(I_MS / 100 nA) and ΔT = T − 27 C. R_S and
 R_C are each their value at 27 C times their mix of rhigh and rppd, and each kind drifts by its
-own first- and second-order coefficients. The ladder unit is in R_C's mix, as the design keeps
-it. tap(code) is the pin pattern with TRIM4 inverted (16 at the centre code, 0 at −16, 31 at +15),
-the number of units between the fixed part of R_S and the tap that VREF is read from. The
-switches carry no DC current, so they have no term. A DC load current at VREF lowers it by the
-current times rout.
+own first- and second-order coefficients. The ladder is in R_C's mix, as the design keeps it. The
+segments of n16 to n1 units are in circuit while their switches are off, and a switch that is on
+adds rsw for each unit of its segment. A DC load current at VREF lowers it by the current times
+rout.
 
 | Parameter | Meaning | tt | slow | fast |
 |---|---|---|---|---|
@@ -245,7 +243,7 @@ ngspice session:
 | core bias | tagref_core less R_S, the ladder and the element, with tagref_startup, the summing copy into 0.6 V; 0 to 70 C, 1.6 to 3.0 V | kcore and its drift, with R_C |
 | element | M_S, R_A and R_B fed 40 to 180 nA; 0 to 70 C | vgs0, its drift, slope, mult |
 | strips | the rhigh and the rppd strips of each chain apart, at 100 nA; 0 to 70 C | every resistor value, share and drift |
-| units | each of the 31 ladder units apart, at 100 nA; 0 to 70 C | unit, and each unit's own value for the code sum |
+| switches | the five ladder switches of tagref_trim, their gates at VDD | rsw |
 
 VGS is fitted within about ±10 % of the operating current of M_S at each temperature, where the
 model is used. The line coefficient is the slope against VDD of the pieces added up at code 0.

@@ -33,10 +33,8 @@ VREF = (1 + R_A/R_B)·VGS(M_S) + (R_S/R_C)·I·R_C
 
 R_C and R_S are each rhigh in series with rppd, in different proportions (R_C 5 % rhigh, R_S about
 25 % rhigh by value), so that the drift of their ratio cancels the falling VGS of M_S near 35 C.
-The trim ladder is 31 equal units in R_C's mix at the top of R_S, which always carry the summing
-current, and VREF is read from one of their 32 taps through a tree of hv NMOS switches. One step is
-one unit, a resistor ratio times U_T·ln 8 of about 3.94 mV, so the transfer is monotonic by
-construction. The start-up injects a limited current into NG and a
+The trim ladder (segments of 16, 8, 4, 2 and 1 units in R_C's mix) sits in R_S, so one step is a
+resistor ratio times U_T·ln 8, about 3.94 mV. The start-up injects a limited current into NG and a
 smaller one into the NMOS cascode line until the core's own current passes a fifteenth of the
 injection, so VREF does not overshoot, and it re-arms when the rail collapses, dips or browns out.
 It does not re-arm when both gate lines are forced to their off rails with the rail up (the kick
@@ -44,8 +42,8 @@ of the restart and stress benches), and the core then stays at zero current.
 
 | Block | Contents |
 |---|---|
-| tagref_core | M1 and M2 (lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, cascode-bias branches, the VGS multiplier (M_S lv 12/20, R_A, R_B, 0.6 pF clamp), R_S with the 31 ladder units and their 32 taps, the IBIAS copy; drawn, 194.0 × 176.6 µm |
-| tagref_trim | a binary tree of 62 hv NMOS switches from the taps to VREF, an hv input stage for each bit that drives both of its level's gate lines, and a weak pull-down on each pin |
+| tagref_core | M1 and M2 (lv, W/L 5/16), R_C, hv PMOS mirrors with hv cascodes, hv NMOS cascodes, cascode-bias branches, the VGS multiplier (M_S lv 12/20, R_A, R_B, 0.6 pF clamp), R_S with the ladder segments, the IBIAS copy; drawn, 187.5 × 163.8 µm |
+| tagref_trim | five hv NMOS ladder switches, each with its own hv input stage, and a weak pull-down on each pin |
 | tagref_startup | two rail-limited hv PMOS stacks (23 to 132 nA into NG, about half that into the NMOS cascode line) behind hv NMOS switches, released by a detector that compares a cascoded copy of the PMOS mirror with a copy of M1; 1.1 to 3.0 nA once settled |
 | tagref_filter | 2 pF cap_cmim at VREF |
 
@@ -109,7 +107,7 @@ model/tagref.va is a Verilog-A model of VREF against temperature, supply and tri
 simulation (pins VDD, VSS, VREF and TRIM4 to TRIM0; no IBIAS pin and no supply current). It
 compiles with OpenVAF and holds only continuous-time statements. Its parameters are fitted at each
 corner from simulations of pieces of the netlist (the core bias, the summing element, the resistor
-strips and each ladder unit), never from the macro, and the README lists them. Over 0 to 70 C,
+strips and the ladder switches), never from the macro, and the README lists them. Over 0 to 70 C,
 1.6 to 3.0 V and all 32 codes it stays within 0.13 mV (tt), 0.12 mV (slow) and 0.30 mV (fast) of
 the macro with the extracted core (`signoff sim signoff/tagref.toml model --corner tt,slow,fast`,
 row model_agreement).
@@ -165,9 +163,11 @@ Rows that are not met, with their best figure and reason:
 - op_fallbacks: 28 of 30 samples at slow needed ngspice's transient fallback at up to 14 of the 32 points, 16 of 30 at tt at up to 3 points, none at fast (CI run of 7ea6de0); the points that fell back landed at the zero-current state (core about 0.018 nA); the fold lies in the start-up's switched detector and series stacks, and without mismatch the crossings fast_cold, ff_wcs and sf_low give 0, 0 and 8 points on commit 21f26be (design notes); three attempts are recorded in the design notes (sections Scratch op runs by part, Current-steering candidate, Subtractive law with a rail reference): a single-valued subtractive law solved every slow sample, but a rail reference under the 5 nA start-up limit at fast needs millimetres of channel that take milliseconds to charge, and without a held diode node it missed startup_10us at slow (225.9 us), with one it overshot the restarts by up to 1195 mV; the sign-off decks keep their optran fallback.
 <!-- datasheet results end -->
 
-The trim rows are judged without mismatch. The step window under mismatch is recorded with 300
-samples of the model records at tt, slow and fast (design notes, section Tapped ladder), and it is
-not met in every sample.
+The trim rows are judged without mismatch. In 300-sample runs of the trim bench outside CI (design
+notes, section on the 300-sample mismatch record) every sample met vref_low and vref_high at every
+corner, but the largest step exceeded 4.0 mV in 45 to 70 % of the samples and the span fell below
+120 mV in 8 to 86 of 300, because the mismatch of the ladder's unit strips reaches the step at the
+sign bit.
 
 ## Simulating the macro
 
@@ -216,21 +216,19 @@ the production trim picks at each corner.
 
 ![VREF against supply](vref_supply.png)
 
-Below the operating range VREF does not rise: in the supply_curve run of `make plots` on commit
-e7d4fd0 its highest point under 1.6 V lies 0.2 to 0.4 mV below its value at 2.3 V, and it falls
-under 90 % of that value below 0.91 V (tt), 1.02 V (slow) or 0.87 V (fast). From 1.15 V up the
-rising sweep retraces the falling one within 1 mV. Below that they differ by up to 24 mV (tt),
-68 mV (slow) and 1.2 mV (fast), between 0.54 and 1.14 V, where the core starts again.
+Below the operating range VREF does not rise: in the supply_curve run of `make plots` its highest
+point under 1.6 V lies 0.1 to 0.4 mV below its value at 2.3 V, it falls under 90 % of that value
+below 0.91 V (tt), 0.94 V (slow) or 0.87 V (fast), and the rising sweep retraces the falling one.
 
 ![Start-up from the two supply ramps](startup.png)
 
 ![PSRR against frequency](psrr.png)
 
-The rejection is lowest between 40 and 50 kHz, at 26.4 dB (fast) to 28.4 dB (slow), in the
-psrr_curve run of `make plots` on commit e7d4fd0, below what the psrr row measures at 1 MHz.
+The rejection is lowest between 40 and 56 kHz, at 27.3 dB (fast) to 29.0 dB (slow), well below
+the 48 to 50 dB that the psrr row measures at 1 MHz.
 
 ![tagref_core layout](tagref_core_layout.png)
 
-The drawn core, 194.0 × 176.6 µm (0.034 mm²): M1 and M2 in a 3 × 3 common centroid with M1 in the
-centre, the PMOS mirror copies in common-centroid halves, R_C, R_S and the ladder units as
-interdigitated rppd strips with the 32 taps along the bottom edge, the rhigh strips in their own array, dummies on every side.
+The drawn core, 187.5 × 163.8 µm (0.031 mm²): M1 and M2 in a 3 × 3 common centroid with M1 in the
+centre, the PMOS mirror copies in common-centroid halves, R_C, R_S and the ladder as interdigitated
+rppd strips, the rhigh strips in their own array, dummies on every side.

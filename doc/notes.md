@@ -1257,6 +1257,16 @@ matches the pair's density, which lowers the settled start-up current at slow fr
 
 ## Tapped ladder
 
+The tapped ladder below was built at commit 4de9971, where its rows were met without mismatch in
+signoff sim runs, and it was taken out of the design again. In the clean-clone CI run of commit 866f036
+the trim bench's temperature sweep of slow sample 28 (code −14) stopped: Newton, both gmin
+steppings and source stepping failed, and the 1 ms fallback transient ended with 'Transient op
+failed, timestep too small'. The binary ladder had solved the same sample, so vref_low and
+vref_high could not be judged in every sample with the tree in place. The design is back on the
+binary ladder of commit a37e762, and the tapped ladder stands in signoff/pending. It returns
+once the macro's operating point holds under mismatch (op_fallbacks). The runs below are of
+commit 4de9971.
+
 The binary ladder sat in series at the low end of R_S, so its sign-bit step compared the 16-unit
 segment with the 15 units of the others and carried 31 units' mismatch. The tapped ladder puts 31
 equal units (each an rppd strip of 0.5 × 75 µm with an rhigh head of 0.52 µm, R_C's mix) between
