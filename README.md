@@ -120,6 +120,13 @@ other leaves as schematics.
 | ibias_core | ≥ 60 and ≤ 160 | nA | 88.84 to 112.7 | 79.55 to 100.9 | 100.5 to 127.6 | pass |
 <!-- results end -->
 
+The margin rows vref_sigma, vref_low_margin and vref_high_margin were added after that run and are
+not in the table yet. The worst figures for them come from the same design and seeds.
+vref_high_margin's figure is 0.6129 V at fast, from the trim bench in that run. vref_sigma's is
+6.64 to 7.02 mV, from `signoff sim signoff/tagref.toml spread --corner tt,slow,fast --samples 30`.
+vref_low_margin's is 0.5867 V at slow, also from the trim bench in that run. The last two stand in
+signoff/pending.
+
 ## Datasheet
 
 doc/datasheet.md holds the pins, the conditions of use, every row at each corner with its source,
