@@ -334,7 +334,10 @@ bench or run that covers it. A finding whose row is still open is listed in sign
      - moderate
      - Built: the datasheet section Simulating the macro gives the options, the op_fallbacks runs,
        the start-up time to allow, the undriven trim pins and the core-current check of a DC
-       point, and tells the integrator to keep a 1 ms optran until op_fallbacks is met.
+       point, and tells the integrator to keep a 1 ms optran until op_fallbacks is met. Its claim
+       that the nominal corners need no hint came from a run before the halved injection stacks,
+       and was withdrawn, because slow without mismatch fell back at 4 of 32 points on commit
+       2c6cb83.
      - datasheet
    * - R40
      - A release at a third of the final current overshoots at fast.

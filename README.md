@@ -69,11 +69,11 @@ PG with the lagging cascode line met the kick rows, but it stopped the trim benc
 transient and, with a capacitor on its node, the operating point of a supply sweep at fast, so it
 is not in the design (design notes, section Kick detector back, with its nodes held).
 restart_kick, stress, which ends with the kick, and overshoot_restart stand in signoff/pending;
-the last also misses on the dip at fast (36.9 mV), which comes from the core and the ladder
-switches. At slow with mismatch the macro's operating point still fails Newton, gmin and source
-stepping, so every sign-off DC and AC deck lets ngspice's fallback transient run for 1 ms, and
-op_fallbacks stands in signoff/pending after three recorded attempts (design notes, section
-Operating point without a hint).
+the last also misses on the dip at fast, by 36.9 mV at code 0 (the restart bench leaves the pins
+undriven), which comes from the core and the ladder switches. At slow, with or without mismatch,
+the macro's operating point fails Newton, gmin and source stepping, so every sign-off DC and AC
+deck lets ngspice's fallback transient run for 1 ms, and op_fallbacks stands in signoff/pending
+after three recorded attempts (design notes, section Operating point without a hint).
 Every DC and AC bench prints the core current beside
 its figures and refuses a point outside 60 to 160 nA.
 In a row whose status is error, the figures shown were

@@ -36,7 +36,11 @@ R_C and R_S are each rhigh in series with rppd, in different proportions (R_C 5 
 The trim ladder (segments of 16, 8, 4, 2 and 1 units in R_C's mix) sits in R_S, so one step is a
 resistor ratio times U_T·ln 8, about 3.94 mV. The start-up injects a limited current into NG and a
 smaller one into the NMOS cascode line until the core's own current passes a fifteenth of the
-injection, so VREF does not overshoot, and it re-arms when the rail collapses, dips or browns out.
+injection, so VREF overshoots the supply ramps and the rail sweep by at most 1.2 mV (rows
+overshoot_startup and overshoot_sweep), and it re-arms when the rail collapses, dips or browns
+out. After the dip to 0.9 V, VREF overshoots by 36.9 mV at fast and 7.1 mV at tt at code 0,
+because the core and the ladder switches follow the rail's climb, and the figure depends on the
+code (row overshoot_restart, pending).
 It does not re-arm when both gate lines are forced to their off rails with the rail up (the kick
 of the restart and stress benches), and the core then stays at zero current.
 
@@ -159,7 +163,7 @@ Rows that are not met, with their best figure and reason:
 - tc: after trim 362 ppm/C at slow and 312 ppm/C at fast (extracted core, 15.5 and 13.6 mV of box), 42 ppm/C at tt; the PTAT trim step adds the slope of the flat threshold shift that it removes, and the ratio's drift adds the same sign; analysis and three attempts in doc/attempts/one_diode.md, doc/attempts/multiplier.md and doc/attempts/saturated_pair.md, best worst-corner figure 357 ppm/C.
 - stress: the stress bench ends with the kick, and the core stays off after it (restart_kick), so the bench refuses a figure at every corner; with the kick detector it gave 0.514, 0.431 and 0.598 V at tt, slow and fast, but the detector was taken out because it stopped operating points at fast and fast_cold (restart_kick; design notes, section Kick detector back, with its nodes held).
 - restart_kick: the level-sensed start-up does not re-arm after both gate lines are held at their off rails with the rail up: no core current flows, the running detector's two copies carry nothing and E keeps its running level, so the core stays at zero current; a defined idle current that would re-arm it costs at least 5000 um of 0.3 um hv PMOS channel under the 5 nA start-up limit at 3.0 V (design notes, section The kick case); the kick detector that compares PG with the lagging VCP met restart_kick (84.2, 91.7 and 51.9 us) and stress at tt, slow and fast in signoff sim runs, but it was taken out twice: with 5 fF on its node W it stopped the trim bench's fallback transient (CI of f21e87f), and with 40 fF on W it stopped the supply-curve deck's operating point at fast and raised the op bench's fallbacks at the crossings (slow_hot 7, ss_bcs 7, sf_low 11), with a cap on Q as well it stopped the psrr bench at fast_cold (design notes, section Kick detector back, with its nodes held).
-- overshoot_restart: misses on the dip at fast: 36.9 mV (tt 7.1 mV, slow 0 mV; the collapse and brown-out cases give 0 mV at every corner, and the kick case prints no figure because the core stays off after it (restart_kick); signoff sim signoff/tagref.toml restart --corner tt,slow,fast on the halved injection stacks); on the climb back from 0.9 V the diode lags the rail by the charge of PG's capacitance to VSS, the core current jumps from 118 to 141 nA, and the gates of the ladder's on-switches couple into R_S; none of three attempts in scratch decks (a second 2 pF on VREF 16.6 mV, a PG-to-VDD cap 32.8 mV, slowed switch gates 27.7 mV) brought it under 10 mV, and the first slowed the start-up at slow to 208.3 us (design notes, section The dip at fast); best built figure 36.9 mV.
+- overshoot_restart: misses on the dip at fast: 36.9 mV at code 0, since the restart bench leaves the trim pins undriven and the overshoot depends on the code (tt 7.1 mV, slow 0 mV; the collapse and brown-out cases give 0 mV at every corner, and the kick case prints no figure because the core stays off after it (restart_kick); signoff sim signoff/tagref.toml restart --corner tt,slow,fast on the halved injection stacks); on the climb back from 0.9 V the diode lags the rail by the charge of PG's capacitance to VSS, the core current jumps from 118 to 141 nA, and the gates of the ladder's on-switches couple into R_S; none of three attempts in scratch decks (a second 2 pF on VREF 16.6 mV, a PG-to-VDD cap 32.8 mV, slowed switch gates 27.7 mV) brought it under 10 mV, and the first slowed the start-up at slow to 208.3 us (design notes, section The dip at fast); best built figure 36.9 mV at code 0.
 - op_fallbacks: 28 of 30 samples at slow needed ngspice's transient fallback at up to 14 of the 32 points, 16 of 30 at tt at up to 3 points, none at fast (CI run of 7ea6de0); the points that fell back landed at the zero-current state (core about 0.018 nA); the fold lies in the start-up's switched detector and series stacks, and without mismatch the crossings fast_cold, ff_wcs and sf_low give 0, 0 and 8 points on commit 21f26be (design notes); three attempts are recorded in the design notes (sections Scratch op runs by part, Current-steering candidate, Subtractive law with a rail reference): a single-valued subtractive law solved every slow sample, but a rail reference under the 5 nA start-up limit at fast needs millimetres of channel that take milliseconds to charge, and without a held diode node it missed startup_10us at slow (225.9 us), with one it overshot the restarts by up to 1195 mV; the sign-off decks keep their optran fallback.
 <!-- datasheet results end -->
 
@@ -178,25 +182,34 @@ alone, which you should use in your own testbench too:
 .option reltol=1e-4 method=gear itl1=1000 rshunt=1e13
 ```
 
-The operating point needs no hint at the nominal corners. The op bench of the op_fallbacks row
-solves an operating point, a supply sweep from 1.6 to 3.0 V, a temperature sweep from 0 to 70 C and
-an AC run with no optran, nodeset or initial condition. In the run `signoff sim signoff/tagref.toml
-op --corner tt,slow,fast --samples 0` on commit 7a6c399, none of the 32 points needed ngspice's
-transient fallback at tt, slow or fast. With mismatch it is still needed: in the CI run of commit 7ea6de0, 28 of 30 samples at slow (up to 14 of 32 points) and 16 of 30 at tt (up to 3 points) fell back, and none at fast. In `signoff
-sim signoff/tagref.toml op --corner slow --samples 6` on the same commit, every sample needed the
-fallback at 2 to 10 of its 32 points, and without mismatch five of the seven crossing corners
-needed it at 1 to 6 points (`signoff sim benches/design.toml op --samples 0`). ngspice's own
-fallback runs for 10 µs, which ends before the start-up has brought the core up, and each of those
-points landed at the zero-current state. Until the row is met, add `optran 1 1 1 0.1u 1m 0` to the
-control section of every DC and AC run. It lets the fallback run for 1 ms, and the sign-off decks
-use it.
+ngspice does not find the macro's operating point by itself at slow, with or without mismatch,
+and misses it at some points at tt. The op bench of the op_fallbacks row solves an operating point, a supply sweep from 1.6 to 3.0 V,
+a temperature sweep from 0 to 70 C and an AC run with these options alone and no optran, nodeset
+or initial condition. Its deck feeds the macro from a 10 Ω source, loads VREF with the 0.5 pF hv
+gate and IBIAS with a diode-connected hv NMOS, and leaves the trim pins undriven. At slow, Newton,
+gmin stepping and source stepping fail, and ngspice's own fallback transient runs for 10 µs, which
+ends before the start-up has brought the core up. In `signoff sim signoff/tagref.toml op --corner
+CORNER --samples 0` at tt, slow and fast on commit 2c6cb83, the first point of each of the four
+analyses fell back at slow and landed at the zero-current state (core 0.020 nA, and VREF 3.9 mV
+in a copy of the deck that prints it). At tt the first point of the supply sweep (1.6 V) fell
+back the same way, and fast needed no fallback. With mismatch, in the CI run of commit 7ea6de0,
+28 of 30 samples at slow (up to 14 of 32 points) and 16 of 30 at tt (up to 3 points) fell back,
+and none at fast.
+
+Small differences in your own deck decide where it lands. In copies of the op bench's deck at
+slow on commit 2c6cb83, driving the trim pins to code 0 from 0 V sources still fell back to the
+zero-current state, and a 1 mΩ source in place of the 10 Ω one solved at once (core 79.5 nA,
+VREF 0.644 V). Until the op_fallbacks row is met, add `optran 1 1 1 0.1u 1m 0` to the control
+section of every DC and AC run, at every corner and with or without mismatch. It lets the
+fallback run for 1 ms, and the sign-off decks use it.
 
 A transient from zero supply must allow for the start-up. After the end of a 10 µs supply ramp
 the macro settles within 109 µs at slow (row startup_10us, CI run of commit 7ea6de0), so let the
 transient run for at least 200 µs after the ramp before you read VREF or IBIAS.
 
 You can leave the trim pins undriven. Each pin has a weak pull-down of about 1 nA, biased from the
-running core, and the undriven macro takes code 0, the centre of the trim range.
+running core, and the undriven macro takes code 0, the centre of the trim range. Undriven or
+driven, the pins do not spare a DC or AC run the optran line above.
 
 A DC point from a failed solve shows itself in the core current. The ibias row holds the running
 core between 60 and 160 nA at IBIAS at every corner, supply and temperature, and a point outside
