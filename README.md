@@ -226,18 +226,18 @@ rout.
 
 | Parameter | Meaning | tt | slow | fast |
 |---|---|---|---|---|
-| vgs0 | VGS of M_S at 27 C and 100 nA (V) | 0.12809 | 0.15268 | 0.10399 |
+| vgs0 | VGS of M_S at 27 C and 100 nA (V) | 0.12809 | 0.15267 | 0.10399 |
 | vgs_tc1, vgs_tc2 | its slope (V/K) and curvature (V/K²) | −0.807e-3, −0.639e-6 | −0.809e-3, −0.642e-6 | −0.804e-3, −0.586e-6 |
 | slope | slope factor n of M_S | 1.359 | 1.346 | 1.370 |
-| mult, rdiv | multiplier m and R_A + R_B (Ω) | 1.7752, 15.56e6 | 1.7751, 19.45e6 | 1.7754, 11.68e6 |
-| kcore, kcore_tc1, kcore_tc2 | I·R_C in units of U_T·ln 8, and its drift | 1.2132, 0.160e-3, 1.39e-6 | 1.2036, 0.142e-3, 1.23e-6 | 1.2245, 0.188e-3, 1.61e-6 |
-| rs, rs_rhigh | R_S (Ω) and its rhigh share by value | 3.271e6, 0.2758 | 3.733e6, 0.3021 | 2.810e6, 0.2410 |
+| mult, rdiv | multiplier m and R_A + R_B (Ω) | 1.7759, 15.56e6 | 1.7760, 19.44e6 | 1.7754, 11.68e6 |
+| kcore, kcore_tc1, kcore_tc2 | I·R_C in units of U_T·ln 8, and its drift | 1.2135, 0.160e-3, 1.39e-6 | 1.2039, 0.141e-3, 1.23e-6 | 1.2247, 0.188e-3, 1.61e-6 |
+| rs, rs_rhigh | R_S (Ω) and its rhigh share by value | 3.271e6, 0.2759 | 3.732e6, 0.3021 | 2.810e6, 0.2410 |
 | rc, rc_rhigh | R_C (Ω) and its rhigh share by value | 666.6e3, 0.0529 | 738.2e3, 0.0596 | 595.0e3, 0.0446 |
-| rhigh_tc1, rhigh_tc2 | rhigh drift (1/K, 1/K²) | −2.300e-3, 2.10e-6 | −2.300e-3, 2.10e-6 | −2.300e-3, 2.10e-6 |
-| rppd_tc1, rppd_tc2 | rppd drift (1/K, 1/K²) | 0.166e-3, 0.40e-6 | 0.166e-3, 0.40e-6 | 0.165e-3, 0.40e-6 |
+| rhigh_tc1, rhigh_tc2 | rhigh drift (1/K, 1/K²) | −2.302e-3, 2.19e-6 | −2.299e-3, 2.10e-6 | −2.299e-3, 2.10e-6 |
+| rppd_tc1, rppd_tc2 | rppd drift (1/K, 1/K²) | 0.165e-3, 0.42e-6 | 0.166e-3, 0.40e-6 | 0.165e-3, 0.40e-6 |
 | unit, n16 to n1 | ladder unit (Ω) and the segments in units | 40.24e3, 16.00 to 1.00 | 44.54e3, 16.00 to 1.00 | 35.94e3, 16.00 to 1.00 |
 | rsw | switch on-resistance per unit of its segment (Ω) | 29.2 | 31.6 | 27.0 |
-| line, vdd_ref | line regulation (V/V) about vdd_ref (V) | 0.287e-3, 2.3 | 0.279e-3, 2.3 | 0.330e-3, 2.3 |
+| line, vdd_ref | line regulation (V/V) about vdd_ref (V) | 0.367e-3, 2.3 | 0.366e-3, 2.3 | 0.397e-3, 2.3 |
 | rout | output resistance at 27 C and code 0 (Ω) | 4.62e6 | 5.24e6 | 4.01e6 |
 
 The model bench (`signoff sim signoff/tagref.toml model --corner NAME`) fits every parameter at the
@@ -262,9 +262,15 @@ or a fit that its data cannot decide stops the bench with a non-zero exit.
 
 | Corner | error_mv | fit_mv | Worst point |
 |---|---|---|---|
-| tt | 0.128 | 0.150 | code 15, 70 C, 3.0 V |
-| slow | 0.117 | 0.101 | code 15, 20 C, 1.6 V |
-| fast | 0.301 | 0.320 | code 15, 70 C, 3.0 V |
+| tt | 0.276 | 0.140 | code −16, 0 C, 3.0 V |
+| slow | 0.478 | 0.101 | code 14, 10 C, 1.6 V |
+| fast | 0.371 | 0.325 | code 15, 70 C, 1.6 V |
 
-The parameters and errors above come from `signoff sim signoff/tagref.toml model --corner
-tt,slow,fast -j 1` on commit 6fe8844, which took 79 s a corner on one core.
+The parameters and errors above come from the model bench on commit 2c6cb83, whose netlist is
+that of the CI run of commit 7ea6de0 that fills the results table, and each error_mv equals that
+run's model_agreement. tt and fast come from `signoff sim signoff/tagref.toml model --corner
+tt,slow,fast -j 2`, where they took 2.7 and 9.6 minutes. At slow every code opens with the 1 ms
+fallback transient, and that run stopped at signoff's 30-minute limit. The slow figures come from
+the bench's own command (`python3 -m tagref.model_bench`) in the environment that signoff sets for
+that corner, which took 40 minutes on one core, and the configuration now gives the bench a
+longer limit (minutes = 60).

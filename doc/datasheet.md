@@ -112,9 +112,8 @@ simulation (pins VDD, VSS, VREF and TRIM4 to TRIM0; no IBIAS pin and no supply c
 compiles with OpenVAF and holds only continuous-time statements. Its parameters are fitted at each
 corner from simulations of pieces of the netlist (the core bias, the summing element, the resistor
 strips and the ladder switches), never from the macro, and the README lists them. Over 0 to 70 C,
-1.6 to 3.0 V and all 32 codes it stays within 0.13 mV (tt), 0.12 mV (slow) and 0.30 mV (fast) of
-the macro with the extracted core (`signoff sim signoff/tagref.toml model --corner tt,slow,fast`,
-row model_agreement).
+1.6 to 3.0 V and all 32 codes it stays within 0.28 mV (tt), 0.48 mV (slow) and 0.37 mV (fast) of
+the macro with the extracted core (row model_agreement, CI run of commit 7ea6de0).
 
 ## Characteristics
 
