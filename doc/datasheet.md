@@ -182,9 +182,9 @@ alone, which you should use in your own testbench too:
 ```
 
 ngspice does not find the macro's operating point by itself at slow, with or without mismatch,
-and misses it at some points at tt. The op bench of the op_fallbacks row solves an operating point, a supply sweep from 1.6 to 3.0 V,
-a temperature sweep from 0 to 70 C and an AC run with these options alone and no optran, nodeset
-or initial condition. Its deck feeds the macro from a 10 Ω source, loads VREF with the 0.5 pF hv
+and misses it at some points at tt. The op bench of the op_fallbacks row solves an operating
+point, a supply sweep from 1.6 to 3.0 V, a temperature sweep from 0 to 70 C and an AC run with
+these options alone and no optran, nodeset or initial condition. Its deck feeds the macro from a 10 Ω source, loads VREF with the 0.5 pF hv
 gate and IBIAS with a diode-connected hv NMOS, and leaves the trim pins undriven. At slow, Newton,
 gmin stepping and source stepping fail, and ngspice's own fallback transient runs for 10 µs, which
 ends before the start-up has brought the core up. In `signoff sim signoff/tagref.toml op --corner
@@ -197,8 +197,8 @@ and none at fast.
 
 Small differences in your own deck decide where it lands. In copies of the op bench's deck at
 slow on commit 2c6cb83, driving the trim pins to code 0 from 0 V sources still fell back to the
-zero-current state, and a 1 mΩ source in place of the 10 Ω one solved at once (core 79.5 nA,
-VREF 0.644 V). Until the op_fallbacks row is met, add `optran 1 1 1 0.1u 1m 0` to the control
+zero-current state, and a 1 mΩ source in place of the 10 Ω one solved without the fallback (core
+79.5 nA, VREF 0.644 V). Until the op_fallbacks row is met, add `optran 1 1 1 0.1u 1m 0` to the control
 section of every DC and AC run, at every corner and with or without mismatch. It lets the
 fallback run for 1 ms, and the sign-off decks use it.
 
