@@ -181,25 +181,25 @@ alone, which you should use in your own testbench too:
 .option reltol=1e-4 method=gear itl1=1000 rshunt=1e13
 ```
 
-ngspice does not find the macro's operating point by itself at slow, with or without mismatch,
-and misses it at some points at tt. The op bench of the op_fallbacks row solves an operating
-point, a supply sweep from 1.6 to 3.0 V, a temperature sweep from 0 to 70 C and an AC run with
-these options alone and no optran, nodeset or initial condition. Its deck feeds the macro from a 10 Ω source, loads VREF with the 0.5 pF hv
-gate and IBIAS with a diode-connected hv NMOS, and leaves the trim pins undriven. At slow, Newton,
-gmin stepping and source stepping fail, and ngspice's own fallback transient runs for 10 µs, which
-ends before the start-up has brought the core up. In `signoff sim signoff/tagref.toml op --corner
-CORNER --samples 0` at tt, slow and fast on commit 2c6cb83, the first point of each of the four
-analyses fell back at slow and landed at the zero-current state (core 0.020 nA, and VREF 3.9 mV
-in a copy of the deck that prints it). At tt the first point of the supply sweep (1.6 V) fell
-back the same way, and fast needed no fallback. With mismatch, in the CI run of commit 7ea6de0,
-28 of 30 samples at slow (up to 14 of 32 points) and 16 of 30 at tt (up to 3 points) fell back,
-and none at fast.
+ngspice does not find the macro's operating point by itself at slow, with or without mismatch, and
+misses it at some points at tt. The op bench of the op_fallbacks row solves an operating point, a
+supply sweep from 1.6 to 3.0 V, a temperature sweep from 0 to 70 C and an AC run with these options
+alone and no optran, nodeset or initial condition. Its deck feeds the macro from a 10 Ω source,
+loads VREF with the 0.5 pF hv gate and IBIAS with a diode-connected hv NMOS, and leaves the trim
+pins undriven. At slow, Newton, gmin stepping and source stepping fail, and ngspice's own fallback
+transient runs for 10 µs, which ends before the start-up has brought the core up. In `signoff sim
+signoff/tagref.toml op --corner CORNER --samples 0` at tt, slow and fast on commit 2c6cb83, the
+first point of each of the four analyses fell back at slow and landed at the zero-current state
+(core 0.020 nA, and VREF 3.9 mV in a copy of the deck that prints it). At tt the first point of the
+supply sweep (1.6 V) fell back the same way, and fast needed no fallback. With mismatch, in the CI
+run of commit 7ea6de0, 28 of 30 samples at slow (up to 14 of 32 points) and 16 of 30 at tt (up to 3
+points) fell back, and none at fast.
 
-Small differences in your own deck decide where it lands. In copies of the op bench's deck at
-slow on commit 2c6cb83, driving the trim pins to code 0 from 0 V sources still fell back to the
+Small differences in your own deck decide where it lands. In copies of the op bench's deck at slow
+on commit 2c6cb83, driving the trim pins to code 0 from 0 V sources still fell back to the
 zero-current state, and a 1 mΩ source in place of the 10 Ω one solved without the fallback (core
-79.5 nA, VREF 0.644 V). Until the op_fallbacks row is met, add `optran 1 1 1 0.1u 1m 0` to the control
-section of every DC and AC run, at every corner and with or without mismatch. It lets the
+79.5 nA, VREF 0.644 V). Until the op_fallbacks row is met, add `optran 1 1 1 0.1u 1m 0` to the
+control section of every DC and AC run, at every corner and with or without mismatch. It lets the
 fallback run for 1 ms, and the sign-off decks use it.
 
 A transient from zero supply must allow for the start-up. After the end of a 10 µs supply ramp
