@@ -269,8 +269,8 @@ or a fit that its data cannot decide stops the bench with a non-zero exit.
 The parameters and errors above come from the model bench on commit 2c6cb83, whose netlist is
 that of the CI run of commit 7ea6de0 that fills the results table, and each error_mv equals that
 run's model_agreement. tt and fast come from `signoff sim signoff/tagref.toml model --corner
-tt,slow,fast -j 2`, where they took 2.7 and 9.6 minutes. At slow every code opens with the 1 ms
-fallback transient, and that run stopped at signoff's 30-minute limit. The slow figures come from
+tt,slow,fast -j 2`, where they took 2.7 and 9.6 minutes. At slow 30 of the 32 codes open with the
+1 ms fallback transient, and that run stopped at signoff's 30-minute limit. The slow figures come from
 the bench's own command (`python3 -m tagref.model_bench`) in the environment that signoff sets for
 that corner, which took 40 minutes on one core, and the configuration now gives the bench a
 longer limit (minutes = 60).

@@ -998,6 +998,25 @@ fallback: the line bench at tt and slow, the psrr bench at slow and the bias ben
 slow samples (logs with 'Transient op started'); each still settled on the running core, or the
 bench would have refused its figure.
 
+### Without mismatch on the halved injection stacks
+
+The op bench without mismatch on commit 2c6cb83 (`signoff sim signoff/tagref.toml op --corner
+CORNER --samples 0`) no longer solves every nominal corner, as it did on 7a6c399. At slow the
+first point of each of the four analyses fell back (op_fallbacks 4, core 0.0197 nA), at tt the
+first point of the supply sweep at 1.6 V did (1), and fast needed none. The cause is the halved
+injection stacks of 21f26be, which the 7a6c399 figures in the datasheet predated, so the
+datasheet now asks for the 1 ms optran in every DC and AC run. Copies of the op deck at slow with
+only an `op`: as built, VREF 3.9 mV after the fallback; the pins driven to code 0 from 0 V sources,
+the same; a 1 mΩ supply source in place of 10 Ω, solved by gmin stepping at 79.5 nA and 0.644 V.
+
+The model bench inherits the same fold. On 2c6cb83 its pieces took the fallback at tt, slow and
+fast, and its macro run took it at 30 of 32 codes at slow and 1 at fast. Each slow code then runs a
+1 ms transient, so the bench took 40 minutes alone and about 49 minutes in the CI run of e2ddce9,
+past signoff's 30-minute limit for a run. Two `signoff sim` runs at slow stopped there; the model
+bench now has minutes = 60. The same CI run logged the fallback in the line, psrr, bias, spread,
+loop (slow), trim (24 tt and 28 slow samples) and op benches; every DC figure still came from the
+running core, or the bench would have refused it.
+
 ### Scratch op runs by part
 
 A scratch copy of the bias deck, ss mismatch at 0 C and 1.6 V with seeds 1 to 8, ran a single
